@@ -1,0 +1,24 @@
+* Quiescent current, no load, comparator stopped
+.param iload=0 vrange=1.8 esr=0.01
+.include $ROOT/circuits/ldo_top.sp
+.include $ROOT/circuits/ldo_core.sp
+.include $ROOT/benches/lib/board.sp
+
+Vsup vsup 0 {vdd}
+Vbias bias_supply 0 {vdd}
+Ibias bias_supply ibias 5u
+Iload vout 0 {iload}
+Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
+Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
+
+.option method=gear reltol=1e-4
+.control
+save v(vout) i(vsup) i(vbias)
+tran 0.5u 400u
+meas tran supply avg i(vsup) from=300u to=400u
+meas tran bias avg i(vbias) from=300u to=400u
+meas tran vout_end find v(vout) at=400u
+let iq = -(supply + bias) * 1e6
+echo "iq_ua = $&iq"
+.endc
+.end

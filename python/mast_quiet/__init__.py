@@ -1,0 +1,1 @@
+"""mast-quiet: measurements and model of the series-feedback LDO."""

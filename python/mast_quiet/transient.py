@@ -1,0 +1,62 @@
+"""Settling and levels from ngspice transient data."""
+
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+
+
+def load_traces(path, names):
+    """Read real vectors written by wrdata (time, value pairs) under the given names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file (did the transient run write it?)")
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasurementError(f"{path}:{number}: expected {2 * len(names)} columns, got {len(fields)}")
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def settling_time(time, values, step_at, final, band):
+    """Time from step_at until values last leave final ± band·|final|, and stay inside to the end."""
+    if not time[0] <= step_at < time[-1]:
+        raise MeasurementError(f"the step at {step_at:g} s lies outside the run")
+    after = time >= step_at
+    outside = np.abs(values[after] - final) > band * abs(final)
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    times, levels = time[after], values[after]
+    if last == len(times) - 1:
+        raise MeasurementError("the output never settles into the band before the window ends")
+
+    # interpolate where the trace enters the band for the last time
+    edge = final + np.sign(levels[last] - final) * band * abs(final)
+    share = (edge - levels[last]) / (levels[last + 1] - levels[last])
+    return float(times[last] + share * (times[last + 1] - times[last]) - step_at)
