@@ -13,7 +13,8 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 .option method=gear reltol=1e-4
 .control
-op
+save v(vout)
+tran 1u 300u
 show all : vgs vds > devices.txt
 .endc
 .end

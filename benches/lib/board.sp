@@ -9,6 +9,10 @@ Rlogic VLOGIC_SRC VLOGIC 10
 Rref VREF_SRC VREF 1k
 Rtarget VTARGET_SRC VTARGET 1k
 
+* bias current source: output resistance and the pin's wire
+Rbias_source IBIAS VSS 1g
+Cbias_pin IBIAS VSS 0.2p
+
 * logic inputs, driven through their source resistance
 Rsel SEL18_SRC SEL18 1k
 Rtrim0 T0_SRC TRIM0 1k

@@ -1,0 +1,37 @@
+* Load step from 0.1 mA in 1 us
+.param iload=0.02 esr=0.01 vrange=1.8
+.param ilow=0.1m tstep=20u tramp=1u
+.include $ROOT/circuits/ldo_top.sp
+.include $ROOT/circuits/ldo_core.sp
+.include $ROOT/benches/lib/board.sp
+
+Vsup vsup 0 dc {vdd}
+Vbias bias_supply 0 3.0
+Ibias bias_supply ibias 5u
+Iload vout 0 PWL(0 {ilow} {tstep} {ilow} {tstep + tramp} {iload})
+Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
+Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
+
+* Gear with a tighter current tolerance, because reltol=1e-4 stalls at the ramp corner.
+.options method=gear abstol=1e-10
+.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+
+.control
+save v(vout) v(vtarget)
+tran 5n 80u 0 20n
+meas tran vpre avg v(vout) from=15u to=20u
+meas tran vmin min v(vout) from=20u to=80u
+let regulated = abs(vpre / v(vtarget)[0] - 1) lt 0.05
+let tend = time[length(time) - 1]
+if tend < 79.9u
+  echo "load_step: transient stopped at $&tend s"
+  let regulated = 0
+end
+if regulated
+  let undershoot = 1000 * (vpre - vmin)
+  echo "undershoot_mv = $&undershoot"
+else
+  echo "load_step: output not regulated before the step"
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+* Supply rejection
+.param iload=0.02 esr=0.01 vrange=1.8
+.include $ROOT/circuits/ldo_top.sp
+.include $ROOT/circuits/ldo_core.sp
+.include $ROOT/benches/lib/board.sp
+
+Vsup vsup 0 dc {vdd} ac 1
+Vbias bias_supply 0 3.0
+Ibias bias_supply ibias 5u
+Iload vout 0 {iload}
+Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
+Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
+
+* Start near regulation, because from zero the operating point can end silently
+* in a transient solution with the output at a rail.
+.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+
+.control
+op
+let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.05
+ac dec 40 10 100meg
+let h = v(vout) / v(xboard.vin)
+
+* data for the post script only when the output regulates
+if op1.regulated
+  wrdata psr.txt h
+else
+  echo "psr: output not regulated at the operating point"
+end
+.endc
+.end
