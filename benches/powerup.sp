@@ -22,7 +22,8 @@ Xboard vsup vout 0 vlogic vref ibias vtarget low low low low low t4 low cmp_out 
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(vsup) v(vlogic)
-tran 0.2u 500u
+* 20 ns steps at most: the latches power up in a few nanoseconds, and longer steps stall in them
+tran 0.2u 500u 0 20n
 meas tran vout_peak_v max v(vout) from=0 to=500u
 meas tran vout_end_v find v(vout) at=500u
 .endc

@@ -46,10 +46,12 @@ Ccmp cmp_out 0 20f
 
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
-.option method=gear reltol=1e-4
+* Gear with a tighter current tolerance, because reltol=1e-4 alone stalls at the load edge.
+.option method=gear reltol=1e-4 abstol=1e-10
 .control
 save v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 0.1u 400u
+* 20 ns steps at most: the latches power up in a few nanoseconds, and longer steps stall in them
+tran 0.1u 400u 0 20n
 wrdata system.txt v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -34,6 +34,8 @@ XM13 RST XN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XM14 RST XN VCL VCL sg13_hv_pmos w=2u l=0.4u ng=1
 
 * NOR set-reset latch
+XCQ Q VSS cap_cmim w=5u l=5u ; 37 fF, starts Q low while VCL rises, so OUT starts low
+XCQB QB VCL cap_cmim w=5u l=5u ; 37 fF, the mirror of XCQ
 XM15 Q RST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XM16 Q QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XM17 QM RST VCL VCL sg13_hv_pmos w=4u l=0.4u ng=1 ; series pair, twice the width

@@ -23,6 +23,11 @@ XMN2S S2 HHB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
 XMNHL Y HOLD_LO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; HOLD_LO sets Y low, so OUT low
 XMNHH X HOLD_HI VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; HOLD_HI sets X low, so OUT high
 
+* power-up state
+* Without VLOGIC and before the hold is valid, both pull-downs are off; these set X high and Y low as VCL rises, so OUT starts low.
+XCX X VCL cap_cmim w=5u l=5u ; 37 fF, several times the latch nodes' own capacitance
+XCY Y VSS cap_cmim w=5u l=5u ; 37 fF, the mirror of XCX
+
 * cross-coupled loads
 XMP1 X Y VCL VCL sg13_hv_pmos w=0.5u l=2u ng=1 ; weak, about a third of the input side at slow
 XMP2 Y X VCL VCL sg13_hv_pmos w=0.5u l=2u ng=1
