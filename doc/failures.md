@@ -1,0 +1,67 @@
+# Design failures
+
+One note a failure met while building mast-quiet, with its cause and fix. Figures are schematic
+simulations at the corner named, run with `signoff sim`.
+
+## Power-up stalled in the level shifters and the comparator latch
+
+- Seen: `powerup` and `system` at typical stopped with "timestep too small" at VIN of 1.0 to 1.4 V,
+  whichever supply came first. ngspice named node ibias every time, which was not the cause: with the
+  level shifters replaced by ideal sources the run went through.
+- Cause: before VLOGIC and a valid hold, both pull-downs of each level shifter are off, and the
+  cross-coupled latch rises with VCL perfectly balanced (X and Y both near 0.3 V at VCL of 0.78 V). The
+  comparator's NOR latch did the same. A balanced latch has no defined state, in silicon as in the
+  simulator, so the trim code at power-up was not defined either.
+- Fix: 37 fF cmim capacitors from X to VCL and from Y to VSS in each level shifter, and from QB to VCL
+  and Q to VSS in the comparator, so every latch rises in a known state (outputs low) before the hold
+  takes over. The benches' step is limited to 20 ns, since the remaining regeneration at the
+  monitor's edge still stalled with longer steps. `powerup` then met powerup_peak at 1.218 V in both
+  orders.
+
+## System run stalled at the load edge
+
+- Seen: `system` at typical stopped at 60 us, the start of the 20 mA ramp.
+- Cause: with reltol=1e-4 alone, the current tolerance at the ramp's corner is too tight for the
+  pass array's drain current; `load_step` had met the same.
+- Fix: abstol=1e-10 in the bench, as in `load_step`. Nothing in the circuit changed.
+
+## Current-limit loop near 20 degrees
+
+- Seen: the plan's limiter overpowered the OTA at the gate node, giving a limit-loop crossover of 9 to
+  12 MHz against the gate pole near 4 MHz.
+- Cause: the limiter's transconductance had to beat the OTA's whole tail at E, about eight times G_I.
+- Fix: the limiter steers the OTA's tail away instead (TSW, coarse and fine parts in `iloop_gi`),
+  behind a 2.7 kHz low-pass that dominates the limit loop. The project's row phase_margin_limit holds
+  it to 45 degrees with the limit in control.
+
+## Unloaded output charged towards VIN with IBIAS missing
+
+- Seen: by the plan, hot leakage of 3 to 14 uA at fast and 125 C with no IBIAS has no path but the
+  600 kOhm divider.
+- Cause: the output sink's detectors and the tap switches need IBIAS and VCL.
+- Fix: HOLD_B also drives a pull-down from VOUT to VSS in `output_sink` (4 um, 14 uA leaves under
+  20 mV), which needs neither. The project's row nobias_output checks it at 3.6 V and 125 C.
+
+## Leakage threshold moved with rhigh
+
+- Seen: the output sink's leakage threshold moved by 0.16 V between typical and fast at 125 C.
+- Cause: the rhigh reference resistor's temperature coefficient (-2300 ppm/K) against the NMOS
+  tail's current.
+- Fix: the reference resistor is rppd (+170 ppm/K), a 0.7 MOhm serpentine.
+
+## SAR decisions with half a clock period to settle
+
+- Seen: the comparator decides on the clock's rising edge and the SAR samples it on the falling edge,
+  so each new code has only the clock's low half (10 us at 20 us a bit) to settle before the next
+  decision.
+- Cause: both edges were chosen for the logic's simplicity.
+- Fix: none yet. 10 us covers the loop's settling after a 0.32 % step at 20 mA in the system run;
+  the SAR's full bench, which comes with the flow, must hold it at every corner.
+
+## Current-loop transconductor over its budget
+
+- Seen: `iloop_gi` draws 10.8 uA at typical, against 7 uA in the plan's budget.
+- Cause: the limiter's threshold string, its two steering pairs and the low-pass bias added branches
+  that the plan had not counted.
+- Fix: none needed for the rows: the idle current is 101 uA at typical, within its limit. The budget
+  table in the README gives the measured figure.
