@@ -14,7 +14,10 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * Gear with a tighter current tolerance, because reltol=1e-4 stalls at the ramp corner.
 .options method=gear abstol=1e-10
+* The feedback node and the clamped rail are set too, since without them the slow corner failed
+* its operating point at 200 mOhm ESR.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1}
 
 .control
 save v(vout) v(vtarget)

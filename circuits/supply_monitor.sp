@@ -13,17 +13,17 @@ XCM VM VSS cap_cmim w=37u l=37u ; 2 pF feeds the hold lines' edges
 * VLOGIC detector
 XMPL AL VSS VM VM sg13_hv_pmos w=0.5u l=200u ng=1 ; weak pull-up, always on so the output is defined from low VIN on
 XMNL AL VLOGIC VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; trips near its Vth, half of VLOGIC at slow
-XMPL1 BL AL VM VM sg13_hv_pmos w=0.5u l=1u ng=1
-XMNL1 BL AL VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
-XMPL2 HOLD_L BL VM VM sg13_hv_pmos w=2u l=0.4u ng=1 ; drives seven shifters' hold gates
-XMNL2 HOLD_L BL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPL1 BL AL VM VM sg13_hv_pmos w=0.5u l=10u ng=1 ; long pair, so the crossing current stays within what XRM feeds
+XMNL1 BL AL VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMPL2 HOLD_L BL VM VM sg13_hv_pmos w=1u l=10u ng=1 ; drives seven shifters' hold gates in about 1 us
+XMNL2 HOLD_L BL VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 * IBIAS detector
 XMPB AB VSS VM VM sg13_hv_pmos w=0.5u l=200u ng=1
 XMNB AB IBIAS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; gate only, the pin carries no extra current
-XMPB1 BB AB VM VM sg13_hv_pmos w=0.5u l=1u ng=1
-XMNB1 BB AB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
-XMPB2 HOLD_B BB VM VM sg13_hv_pmos w=2u l=0.4u ng=1 ; drives the follower hold and the output pull-down
-XMNB2 HOLD_B BB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPB1 BB AB VM VM sg13_hv_pmos w=0.5u l=10u ng=1
+XMNB1 BB AB VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XMPB2 HOLD_B BB VM VM sg13_hv_pmos w=1u l=10u ng=1 ; drives the follower hold and the output pull-down
+XMNB2 HOLD_B BB VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 .ends supply_monitor

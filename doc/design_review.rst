@@ -101,3 +101,49 @@ First review
      - risks dropout
      - Follower and pass devices at L of 0.45 and 0.5 um.
      - ``dropout`` at the slow corner, -40 and 125 C (dropout).
+
+Second review
+-------------
+
+The second reading of the plan found four cases. Each was checked with the shortest run that shows it,
+and the three that concern parts built here were fixed in the circuit or the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Phase margin and rejection at 10 kHz were judged on schematics only, while wiring on E, G and
+       SENSE can take the I loop from 50 to 40 degrees and leave PSR at 1 MHz above 40 dB.
+     - risks phase_margin_iloop on silicon
+     - Not built yet. Once ldo_core is drawn, its layout key goes into the models configuration, so
+       the loop and psr benches of every row (phase_margin_vloop, phase_margin_iloop, psr_10khz and
+       the project's mid-load rows) simulate the extracted core. The core's own analog configuration
+       then carries psr_1mhz, psr_10khz and both phase-margin rows with the locked conditions.
+     - Pending (``layout`` on signoff/pending).
+   * - 2
+     - The plan's current limit overpowered the OTA at E with about eight times G_I, which left the
+       limit loop near 20 degrees at every start-up and range step.
+     - risks function_typical, function_corners
+     - The limiter steers the OTA's tail away through TSW behind a 2.7 kHz low-pass, so its own gain
+       stays low.
+     - The project's row phase_margin_limit (``limit_loop``, load above the limit, both ranges, both
+       ESR ends, every corner).
+   * - 3
+     - With IBIAS missing at fast, 125 C and 3.6 V, array leakage charges an unloaded output towards
+       VIN, because the output sink needs IBIAS and VCL.
+     - hazard to the load
+     - HOLD_B also turns on a 4 um pull-down from VOUT to VSS in output_sink that needs neither.
+     - The project's row nobias_output (``nobias``, 3.6 V, 125 C, no load, every corner).
+   * - 4
+     - The system bench started at code 16 with an exact reference, so it passed even if the SAR never
+       trimmed.
+     - risks function_typical, function_corners
+     - The system bench sets VREF 3% high (typical, fast) or 3% low (slow), so code 16 misses the
+       limit by about 2.7%, and prints no final error unless DONE is asserted.
+     - function_typical and function_corners, and the project's row sar_done (``system``).

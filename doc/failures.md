@@ -63,5 +63,44 @@ simulations at the corner named, run with `signoff sim`.
 - Seen: `iloop_gi` draws 10.8 uA at typical, against 7 uA in the plan's budget.
 - Cause: the limiter's threshold string, its two steering pairs and the low-pass bias added branches
   that the plan had not counted.
-- Fix: none needed for the rows: the idle current is 101 uA at typical, within its limit. The budget
+- Fix: none needed for the rows: the idle current is 102 uA at typical, under the 120 uA limit. The budget
   table in the README gives the measured figure.
+
+## Supply monitor browned out its own rail at the hold edge
+
+- Seen: `powerup` and `system` at the fast corner stalled ("timestep too small") at the moment the
+  VLOGIC detector released or asserted HOLD_L, with the level shifters already fixed.
+- Cause: the monitor's rail VM is fed through 1.5 MOhm, so it carries about 1 uA, while its inverters
+  (L of 0.4 to 1 um) drew tens of microamps while crossing. VM collapsed during each crossing and the
+  detector chattered.
+- Fix: every inverter after the detectors is a long pair (L = 10 um), so the crossing current stays
+  under what XRM feeds. HOLD_L still reaches the shifters' hold gates in about 1 us. The thresholds
+  stayed at 0.57 V (VLOGIC) and 0.1 uA (IBIAS) at typical (`supply_monitor_dc` block bench).
+
+## Output sink put 3.37 V across three gates
+
+- Seen: `stress` at typical, 3.6 V, 125 C and 20 mA gave 3.373 V gate to drain in output_sink, over
+  the 3.3 V rating.
+- Cause: the sink diode Y idles near VSS while the PMOS that feed it (XMPSW, XMPB) have their gates
+  near VIN, and the overshoot switch XMN2 had its drain near VIN with its gate near VSS.
+- Fix: a PMOS cascode (XMPC) between those PMOS and Y, and an NMOS cascode (XMN2C) above XMN2, both
+  with their gates at VIN/2 from a 6 MOhm rhigh divider that needs no bias. The largest gate voltage
+  fell to 3.04 V over all corners (`signoff run`, gate_stress).
+
+## Trim search from fresh operating points
+
+- Seen: 47 of 60 trim runs at typical failed ("transient op failed") when an operating point was
+  solved from scratch at a new code, and one sample ended 1.76% low.
+- Cause: every new code started the whole regulator from zero, and with the level shifters' latches
+  the operating point often did not converge; a fallback solution can leave the latches unsettled.
+- Fix: the trim bench now settles each code in one transient that is stopped and resumed, with the
+  trim inputs ramped in 20 ns, and checks that VOUT has settled to 0.1 mV before reading it. The
+  comparator offset comes from the comparator with its clamp and clock shifter in a deck of their own,
+  with the same seed.
+
+## Load step's operating point at the slow corner
+
+- Seen: `load_step` at slow with 200 mOhm ESR failed its operating point.
+- Cause: the node set covered VOUT, E and G only, and Newton's iteration did not find the feedback
+  node from there.
+- Fix: the node set also gives VFB and VCL.
