@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search on settled points of one transient."""
+"""Trim search on settled points of the whole regulator."""
 
 import argparse
 import os
@@ -11,23 +11,21 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from mast_quiet.sar import SarTrim  # noqa: E402
+from mast_quiet.sar import RESET_CODE, SarTrim  # noqa: E402
 from mast_quiet.spice_session import SpiceError, SpiceSession  # noqa: E402
 
 OFFSET_RANGE = 12e-3
-OFFSET_STEPS = 7
+OFFSET_STEPS = 9
 SOURCE_RESISTANCE = 1e3
 
-# settling of a new code, by count of steps
-SETTLE_FIRST = 20e-6
-SETTLE_MORE = 10e-6
-SETTLE_TRIES = 4
+# code staircase: code 16, then every code from 0 up
+FIRST_STEP = 40e-6
+STEP = 20e-6
+# Edges as fast as the logic's cells give them; 100 ns edges stalled the transient in the level shifters.
+EDGE = 1e-9
 SETTLE_WINDOW = 5e-6
 SETTLE_TOLERANCE = 0.1e-3
-
-# trim inputs step as ramps, since a step taken at a stopped point can stall the transient
-EDGE_DELAY = 10e-9
-EDGE = 20e-9
+CODES = [RESET_CODE] + list(range(32))
 
 DECK = """* Trim search, {label}
 .include {header}
@@ -60,6 +58,7 @@ Cext cap_top 0 1u
 
 Xldo vin vout 0 vlogic vref ibias vtarget sel18 trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out ldo_top
 
+{nodesets}
 .options method=gear reltol=1e-4 abstol=1e-10
 .end
 """
@@ -110,6 +109,42 @@ def reference_voltage(seed):
     return 0.6 * (1.0 + 0.03 * u)
 
 
+# Starting points for the operating point, tried in turn: near regulation with the comparator's
+# latch reset, near regulation only, and none. Each of them has failed on some sample.
+NODESETS = [
+    "* start near regulation, comparator latch reset\n"
+    ".nodeset v(vout)={vtarget} v(xldo.e)={e_start} v(xldo.xcore.g)={g_start}\n"
+    ".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vcl_start} v(xldo.xcompare.q)=0 v(xldo.xcompare.qb)={vcl_start}",
+    "* start near regulation\n"
+    ".nodeset v(vout)={vtarget} v(xldo.e)={e_start} v(xldo.xcore.g)={g_start}",
+    "* no starting point",
+]
+
+
+def staircase_ends():
+    """End time of each code's step in the staircase."""
+    ends, time = [], 0.0
+    for index in range(len(CODES)):
+        time += FIRST_STEP if index < 2 else STEP
+        ends.append(time)
+    return ends
+
+
+def trim_sources(vlogic):
+    """PWL sources that walk the trim inputs through CODES."""
+    ends = staircase_ends()
+    lines = []
+    for bit in range(5):
+        levels = [vlogic if code >> bit & 1 else 0.0 for code in CODES]
+        points = [f"0 {levels[0]:g}"]
+        for index in range(1, len(CODES)):
+            start = ends[index - 1]
+            points.append(f"{start:.9g} {levels[index - 1]:g} {start + EDGE:.9g} {levels[index]:g}")
+        lines.append(f"Vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} {SOURCE_RESISTANCE:g}")
+    return "\n".join(lines)
+
+
 class Comparator:
     """Clocked decisions of the comparator alone, each from its own operating point."""
 
@@ -148,54 +183,27 @@ class Comparator:
         return 0.5 * (low + high)
 
 
-class Regulator:
-    """One transient of the whole regulator, stopped at each new code once VOUT has settled."""
-
-    def __init__(self, spice, vlogic):
-        self.spice = spice
-        self.vlogic = vlogic
-        self.levels = [0.0, 0.0, 0.0, 0.0, vlogic]
-        self.started = False
-
-    def now(self):
-        return self.spice.last("time") if self.started else 0.0
-
-    def run_to(self, stop):
-        """Advance the transient to the given time."""
-        # An exact stop time forces a breakpoint, and Gear has stalled restarting from one.
-        self.spice.command(f"stop when time > {stop:.9e}")
-        if self.started:
-            self.spice.command("resume")
-        else:
-            self.spice.command("tran 0.1u 10m 0 0.5u")
-            self.started = True
-        self.spice.command("delete all")
-        reached = self.now()
-        if not stop <= reached < stop + 1e-6:
-            raise SpiceError(f"transient stopped at {reached:.4e} s, not just after {stop:.4e} s")
-
-    def output(self, code):
-        """Settled VOUT at a code; fails if it has not settled."""
-        edge = self.now() + EDGE_DELAY
-        for bit in range(5):
-            level = self.vlogic if code >> bit & 1 else 0.0
-            self.spice.command(f"alter @vtrim{bit}[pulse] = [ {self.levels[bit]:g} {level:g} {edge:.9e} "
-                               f"{EDGE:g} {EDGE:g} 10 20 1 ]")
-            self.levels[bit] = level
-        stop = self.now() + SETTLE_FIRST
-        for _ in range(SETTLE_TRIES):
-            self.run_to(stop)
-            time = self.spice.vector("time")
-            vout = self.spice.vector("vout")
-            window = [v for t, v in zip(time, vout) if t >= stop - SETTLE_WINDOW]
-            if max(window) - min(window) < SETTLE_TOLERANCE:
-                return vout[-1]
-            stop += SETTLE_MORE
-        raise SpiceError(f"code {code} did not settle to {SETTLE_TOLERANCE * 1e3:g} mV")
+def settled_outputs(spice):
+    """Run the staircase; return VOUT at the end of each code's step, failing where it has not settled."""
+    ends = staircase_ends()
+    spice.command("save vout")
+    spice.command(f"tran 0.1u {ends[-1]:.9g} 0 0.5u")
+    time = np.array(spice.vector("time"))
+    vout = np.array(spice.vector("vout"))
+    if time[-1] < ends[-1] * (1 - 1e-9):
+        raise SpiceError(f"transient stopped at {time[-1]:.4e} s")
+    outputs = {}
+    for index, end in enumerate(ends):
+        window = vout[(time >= end - SETTLE_WINDOW) & (time <= end)]
+        code = CODES[index]
+        if len(window) < 2 or window.max() - window.min() > SETTLE_TOLERANCE:
+            raise SpiceError(f"code {code} did not settle to {SETTLE_TOLERANCE * 1e3:g} mV")
+        outputs.setdefault(code, float(np.interp(end, time, vout)))
+    return outputs
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim search on settled points of one transient")
+    parser = argparse.ArgumentParser(description="Trim search on settled points of the whole regulator")
     parser.add_argument("--top", action="append", help="netlists above the listed cells, ldo_top first")
     args = parser.parse_args()
 
@@ -221,17 +229,19 @@ def main():
     print(f"trim: seed {seed}, VREF {vref:.5f} V, {vtarget} V range, {iload * 1e3:g} mA", flush=True)
 
     # write the decks
-    levels = [0, 0, 0, 0, vlogic]
-    trim_sources = "\n".join(
-        f"Vtrim{bit} trim{bit}_src 0 pulse({level} {level} 1 {EDGE:g} {EDGE:g} 10 20 1)\n"
-        f"Rtrim{bit} trim{bit}_src trim{bit} {SOURCE_RESISTANCE:g}" for bit, level in enumerate(levels))
     common = dict(label=f"seed {seed}", header=header, netlist=netlist, vdd=vdd, vlogic=vlogic,
                   vtarget=vtarget, resistance=f"{SOURCE_RESISTANCE:g}")
     comparator_deck = run_dir / "comparator.sp"
     comparator_deck.write_text(COMPARATOR_DECK.format(**common))
-    deck = run_dir / "trim.sp"
-    deck.write_text(DECK.format(top=top, vref=vref, sel=vlogic if vtarget == 1.8 else 0,
-                                trim_sources=trim_sources, iload=iload, esr=esr, **common))
+    starts = dict(vtarget=vtarget, e_start=f"{vdd - 1.6:g}", g_start=f"{vdd - 0.85:g}",
+                  vcl_start=f"{vdd - 0.1:g}")
+    decks = []
+    for index, nodesets in enumerate(NODESETS):
+        deck = run_dir / f"trim{index}.sp"
+        deck.write_text(DECK.format(top=top, vref=vref, sel=vlogic if vtarget == 1.8 else 0,
+                                    trim_sources=trim_sources(vlogic), iload=iload, esr=esr,
+                                    nodesets=nodesets.format(**starts), **common))
+        decks.append(deck)
 
     spice = SpiceSession(run_dir / "trim.log")
     try:
@@ -243,28 +253,34 @@ def main():
         print(f"trim: comparator flips {offset * 1e3:+.3f} mV above the target", flush=True)
         spice.command("remcirc")
 
-        # measure the untrimmed output
-        spice.command(f"source {deck}")
-        spice.command("save vout")
-        regulator = Regulator(spice, vlogic)
-        vout_before = regulator.output(16)
-        print(f"trim: code 16 gives {vout_before:.5f} V", flush=True)
-
-        # step the SAR, one settled point per bit
-        sar = SarTrim()
-        sar.falling_edge(True, False)
-        while not sar.done:
-            code = sar.trim
-            vout = vout_before if code == 16 else regulator.output(code)
-            above = vout - vtarget > offset
-            print(f"trim: code {code:2d} gives {vout:.5f} V, {'above' if above else 'below'}", flush=True)
-            sar.falling_edge(True, above)
-        vout_after = regulator.output(sar.trim)
+        # settle the regulator at every code, from the first starting point that converges
+        for index, deck in enumerate(decks):
+            spice.command(f"source {deck}")
+            try:
+                outputs = settled_outputs(spice)
+                break
+            except SpiceError as error:
+                if "operating point" not in str(error) or index == len(decks) - 1:
+                    raise
+                print(f"trim: no operating point from {deck.name}, trying the next start", flush=True)
+                spice.command("remcirc")
     except SpiceError as error:
         print(f"trim: simulation failed, {quiet(error)}", flush=True)
         return 1
     finally:
         spice.close()
+    vout_before = outputs[RESET_CODE]
+    print(f"trim: code 16 gives {vout_before:.5f} V", flush=True)
+
+    # step the SAR on the settled outputs
+    sar = SarTrim()
+    sar.falling_edge(True, False)
+    while not sar.done:
+        code = sar.trim
+        above = outputs[code] - vtarget > offset
+        print(f"trim: code {code:2d} gives {outputs[code]:.5f} V, {'above' if above else 'below'}", flush=True)
+        sar.falling_edge(True, above)
+    vout_after = outputs[sar.trim]
 
     # report
     print(f"err_before_pct = {100 * (vout_before - vtarget) / vtarget:.4f}")
