@@ -18,6 +18,16 @@ OFFSET_RANGE = 12e-3
 OFFSET_STEPS = 9
 SOURCE_RESISTANCE = 1e3
 
+# power-up, input first, then the logic rail; used where the operating point fails
+RAMP = 20e-6
+LOGIC_ON = 30e-6
+LOGIC_UP = 40e-6
+POWER_UP = 60e-6
+
+# short steps while the supplies ramp, where longer ones stall in the latches
+FINE_STEP = 20e-9
+FINE_WINDOWS = [(0.0, RAMP + 2e-6), (LOGIC_ON, LOGIC_UP + 2e-6)]
+
 # code staircase: code 16, then every code from 0 up
 FIRST_STEP = 40e-6
 STEP = 20e-6
@@ -33,22 +43,20 @@ DECK = """* Trim search, {label}
 {top}
 
 * supplies, bias and reference
-Vin vin_src 0 {vdd}
-Rin vin_src vin 50m
-Vlogic vlogic 0 {vlogic}
-Ibias vin ibias 5u
-Vref vref_src 0 {vref:.9f}
+{supplies}
 Rref vref_src vref {resistance}
 Vtarget vtarget_src 0 dc {vtarget}
 Rtarget vtarget_src vtarget {resistance}
 
 * logic inputs through a driver's resistance, clock stopped
-Vsel sel_src 0 dc {sel}
+{select}
 Rsel sel_src sel18 {resistance}
 {trim_sources}
 Vclk clk_src 0 dc 0
 Rclk clk_src cmp_clk {resistance}
 Ccmp cmp_out 0 20f
+
+{start}
 
 * load and output capacitor
 Iload vout 0 {iload}
@@ -58,7 +66,6 @@ Cext cap_top 0 1u
 
 Xldo vin vout 0 vlogic vref ibias vtarget sel18 trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out ldo_top
 
-{nodesets}
 .options method=gear reltol=1e-4 abstol=1e-10
 .end
 """
@@ -109,40 +116,57 @@ def reference_voltage(seed):
     return 0.6 * (1.0 + 0.03 * u)
 
 
-# Starting points for the operating point, tried in turn: near regulation with the comparator's
-# latch reset, near regulation only, and none. Each of them has failed on some sample.
-NODESETS = [
-    "* start near regulation, comparator latch reset\n"
-    ".nodeset v(vout)={vtarget} v(xldo.e)={e_start} v(xldo.xcore.g)={g_start}\n"
-    ".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vcl_start} v(xldo.xcompare.q)=0 v(xldo.xcompare.qb)={vcl_start}",
-    "* start near regulation\n"
-    ".nodeset v(vout)={vtarget} v(xldo.e)={e_start} v(xldo.xcore.g)={g_start}",
-    "* no starting point",
-]
-
-
-def staircase_ends():
+def staircase_ends(powered_up):
     """End time of each code's step in the staircase."""
-    ends, time = [], 0.0
+    ends, time = [], 0.0 if powered_up else POWER_UP
     for index in range(len(CODES)):
         time += FIRST_STEP if index < 2 else STEP
         ends.append(time)
     return ends
 
 
-def trim_sources(vlogic):
-    """PWL sources that walk the trim inputs through CODES."""
-    ends = staircase_ends()
+def ramp(level, on, up):
+    return f"pwl(0 0 {on:g} 0 {up:g} {level:g})"
+
+
+def trim_sources(vlogic, powered_up):
+    """PWL sources that walk the trim inputs through CODES, after the logic rail if it ramps."""
+    ends = staircase_ends(powered_up)
     lines = []
     for bit in range(5):
         levels = [vlogic if code >> bit & 1 else 0.0 for code in CODES]
-        points = [f"0 {levels[0]:g}"]
+        points = [f"0 {levels[0]:g}" if powered_up else f"0 0 {LOGIC_ON:g} 0 {LOGIC_UP:g} {levels[0]:g}"]
         for index in range(1, len(CODES)):
             start = ends[index - 1]
             points.append(f"{start:.9g} {levels[index - 1]:g} {start + EDGE:.9g} {levels[index]:g}")
         lines.append(f"Vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})")
         lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} {SOURCE_RESISTANCE:g}")
     return "\n".join(lines)
+
+
+def write_deck(path, powered_up, vdd, vlogic, vref, vtarget, **fields):
+    """The whole regulator, started from an operating point near regulation or powered up from zero."""
+    sel = vlogic if vtarget == 1.8 else 0
+    if powered_up:
+        supplies = (f"Vin vin_src 0 {vdd}\nRin vin_src vin 50m\nVlogic vlogic 0 {vlogic}\n"
+                    f"Ibias vin ibias 5u\nVref vref_src 0 {vref:.9f}")
+        select = f"Vsel sel_src 0 dc {sel}"
+        start = ("* start near regulation, with the comparator's latch reset\n"
+                 f".nodeset v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
+                 f".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vdd - 0.1:g} v(xldo.xcompare.q)=0 "
+                 f"v(xldo.xcompare.qb)={vdd - 0.1:g}")
+    else:
+        supplies = (f"Vin vin_src 0 {ramp(vdd, 0, RAMP)}\nRin vin_src vin 50m\n"
+                    f"Vlogic vlogic 0 {ramp(vlogic, LOGIC_ON, LOGIC_UP)}\n"
+                    f"Ibias vin ibias {ramp(5e-6, 0, RAMP)}\nVref vref_src 0 {ramp(vref, 0, RAMP)}")
+        select = f"Vsel sel_src 0 {ramp(sel, LOGIC_ON, LOGIC_UP)}"
+        times = []
+        for first, last in FINE_WINDOWS:
+            times += [first + k * FINE_STEP for k in range(int(round((last - first) / FINE_STEP)) + 1)]
+        corners = " ".join(f"{time:.9g} 0" for time in sorted(set(times)))
+        start = f"* breakpoints every 20 ns while the supplies ramp\nVfine fine 0 pwl({corners})\nRfine fine 0 1k"
+    path.write_text(DECK.format(supplies=supplies, select=select, start=start, vlogic=vlogic,
+                                vtarget=vtarget, trim_sources=trim_sources(vlogic, powered_up), **fields))
 
 
 class Comparator:
@@ -183,9 +207,9 @@ class Comparator:
         return 0.5 * (low + high)
 
 
-def settled_outputs(spice):
+def settled_outputs(spice, powered_up):
     """Run the staircase; return VOUT at the end of each code's step, failing where it has not settled."""
-    ends = staircase_ends()
+    ends = staircase_ends(powered_up)
     spice.command("save vout")
     spice.command(f"tran 0.1u {ends[-1]:.9g} 0 0.5u")
     time = np.array(spice.vector("time"))
@@ -233,15 +257,11 @@ def main():
                   vtarget=vtarget, resistance=f"{SOURCE_RESISTANCE:g}")
     comparator_deck = run_dir / "comparator.sp"
     comparator_deck.write_text(COMPARATOR_DECK.format(**common))
-    starts = dict(vtarget=vtarget, e_start=f"{vdd - 1.6:g}", g_start=f"{vdd - 0.85:g}",
-                  vcl_start=f"{vdd - 0.1:g}")
-    decks = []
-    for index, nodesets in enumerate(NODESETS):
-        deck = run_dir / f"trim{index}.sp"
-        deck.write_text(DECK.format(top=top, vref=vref, sel=vlogic if vtarget == 1.8 else 0,
-                                    trim_sources=trim_sources(vlogic), iload=iload, esr=esr,
-                                    nodesets=nodesets.format(**starts), **common))
-        decks.append(deck)
+    fields = dict(label=f"seed {seed}", header=header, netlist=netlist, top=top, iload=iload, esr=esr,
+                  resistance=f"{SOURCE_RESISTANCE:g}")
+    decks = [(True, run_dir / "trim_op.sp"), (False, run_dir / "trim_powerup.sp")]
+    for powered_up, path in decks:
+        write_deck(path, powered_up, vdd, vlogic, vref, vtarget, **fields)
 
     spice = SpiceSession(run_dir / "trim.log")
     try:
@@ -253,16 +273,16 @@ def main():
         print(f"trim: comparator flips {offset * 1e3:+.3f} mV above the target", flush=True)
         spice.command("remcirc")
 
-        # settle the regulator at every code, from the first starting point that converges
-        for index, deck in enumerate(decks):
-            spice.command(f"source {deck}")
+        # settle the regulator at every code, powering it up where the operating point fails
+        for powered_up, path in decks:
+            spice.command(f"source {path}")
             try:
-                outputs = settled_outputs(spice)
+                outputs = settled_outputs(spice, powered_up)
                 break
             except SpiceError as error:
-                if "operating point" not in str(error) or index == len(decks) - 1:
+                if not powered_up or "operating point" not in str(error):
                     raise
-                print(f"trim: no operating point from {deck.name}, trying the next start", flush=True)
+                print("trim: no operating point near regulation, powering up from zero instead", flush=True)
                 spice.command("remcirc")
     except SpiceError as error:
         print(f"trim: simulation failed, {quiet(error)}", flush=True)

@@ -90,13 +90,18 @@ simulations at the corner named, run with `signoff sim`.
 ## Trim search from fresh operating points
 
 - Seen: 47 of 60 trim runs at typical failed ("transient op failed") when an operating point was
-  solved from scratch at a new code, and one sample ended 1.76% low.
-- Cause: every new code started the whole regulator from zero, and with the level shifters' latches
-  the operating point often did not converge; a fallback solution can leave the latches unsettled.
-- Fix: the trim bench now settles each code in one transient that is stopped and resumed, with the
-  trim inputs ramped in 20 ns, and checks that VOUT has settled to 0.1 mV before reading it. The
-  comparator offset comes from the comparator with its clamp and clock shifter in a deck of their own,
-  with the same seed.
+  solved from scratch at each new code, and one sample reported -1.76%.
+- Cause: every new code started the whole regulator from zero, and with the latches of the level
+  shifters and the comparator the operating point often did not converge. A solution that ngspice
+  reaches through its transient fallback can leave a latch unsettled.
+- Fix: the trim bench now solves one operating point at code 16 and walks every code in one
+  transient (code 16, then 0 to 31, 20 us each), checking that VOUT has settled to 0.1 mV at the end
+  of each step. The SAR then steps through those settled outputs. The operating point starts near
+  regulation with the comparator's latch reset, and falls back to fewer node sets where that fails.
+  The comparator offset comes from the comparator with its clamp and clock shifter in a deck of their
+  own, with the same seed. Stopping and resuming one transient at each new code was tried first and
+  stalled at the resume, and trim edges of 100 ns stalled in the level shifters, so the staircase
+  uses edges of 1 ns, as the logic's cells give.
 
 ## Load step's operating point at the slow corner
 
