@@ -94,14 +94,14 @@ simulations at the corner named, run with `signoff sim`.
 - Cause: every new code started the whole regulator from zero, and with the latches of the level
   shifters and the comparator the operating point often did not converge. A solution that ngspice
   reaches through its transient fallback can leave a latch unsettled.
-- Fix: the trim bench now solves one operating point at code 16 and walks every code in one
-  transient (code 16, then 0 to 31, 20 us each), checking that VOUT has settled to 0.1 mV at the end
-  of each step. The SAR then steps through those settled outputs. The operating point starts near
-  regulation with the comparator's latch reset, and falls back to fewer node sets where that fails.
-  The comparator offset comes from the comparator with its clamp and clock shifter in a deck of their
-  own, with the same seed. Stopping and resuming one transient at each new code was tried first and
-  stalled at the resume, and trim edges of 100 ns stalled in the level shifters, so the staircase
-  uses edges of 1 ns, as the logic's cells give.
+- Fix: the trim bench now solves one operating point at code 16, started near regulation with the
+  comparator's latch reset, and walks every code in one transient (code 16, then 0 to 31, 20 us
+  each), checking that VOUT has settled to 0.1 mV at the end of each step. Where that operating
+  point still fails, the same staircase follows a power-up from zero, with 20 ns steps while the
+  supplies ramp. The SAR then steps through the settled outputs. The comparator offset comes from the
+  comparator with its clamp and clock shifter in a deck of their own, with the same seed. Stopping and
+  resuming one transient at each new code was tried first and stalled at the resume, and trim edges of
+  100 ns stalled in the level shifters, so the staircase uses edges of 1 ns, as the logic's cells give.
 
 ## Load step's operating point at the slow corner
 
