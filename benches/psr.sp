@@ -12,12 +12,15 @@ Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
 * Start near regulation, because from zero the operating point can end silently
-* in a transient solution with the output at a rail.
+* in a transient solution with the output at a rail. The feedback node and VCL are set too,
+* since the slow corner failed its operating point without them.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1}
 
 .control
 op
-let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.05
+* A second operating point sits 3% high, where the output sink trips, so the check is 2%.
+let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
 ac dec 40 10 100meg
 let h = v(vout) / v(xboard.vin)
 

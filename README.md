@@ -57,10 +57,10 @@ taken to VIN and VOUT is pulled to VSS.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads and the
 kit's junction areas). Nothing is drawn or extracted yet, so no figure comes from a layout, and the
-Python model is not built. Unless a row says otherwise, the run is the whole sign-off,
-`signoff run signoff/mast_quiet.toml`, of 2026-12-24, and "worst" is the worst corner and condition of
-that row. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V,
-125 C).
+Python model is not built. The run is the whole sign-off, `signoff run signoff/mast_quiet.toml`, as
+.ci/run calls it on a clean clone, and "worst" is the worst corner and condition of each row. The
+corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). The trim
+row is 30 mismatch samples a range at typical.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -72,27 +72,24 @@ that row. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and
 | V-loop phase margin, 0.3 to 3 mA (own row) | ≥ 45 deg | 61.6 deg | slow, 1 mA, 1.2 V | met, schematic |
 | I-loop phase margin, 0.3 to 3 mA (own row) | ≥ 45 deg | 110.7 deg | slow, 3 mA, 1.8 V | met, schematic |
 | current-limit loop phase margin (own row) | ≥ 45 deg | 79.5 deg | fast, 1.8 V | met, schematic |
-| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 18.0 mV | slow, 10 mOhm (1) | met, schematic |
+| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 39.7 mV | fast, 10 mOhm | met, schematic |
 | dropout at 20 mA | ≤ 300 mV | 261 mV | slow, -40 C | met, schematic |
-| error after trim, 30 samples | ±1.5% | see (2) | typical | (2) |
+| error after trim, 30 samples a range | ±1.5% | -0.42% | typical, 1.2 V | met, schematic |
+| error before trim, same samples | printed | -4.17% to +2.86% | typical | stretch |
 | quiescent current, no load | ≤ 120 uA | 102.1 uA | typical | met, schematic |
 | error with no load at 125 C | ±1.5% | +0.96% | fast, 1.2 V | met, schematic |
 | whole circuit, error after step and trim, typical | ±1.5% | +0.09% | typical | met, schematic |
-| whole circuit, every corner | ±1.5% | -0.19% | fast (3) | met, schematic |
-| SAR asserts DONE in the system run (own row) | 1 | 1 | typical, fast (3) | met, schematic |
-| settling to 1% after the range step | printed | 9.8 us | fast (3) | stretch |
-| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.218 V | fast (4) | met, schematic |
+| whole circuit, every corner | ±1.5% | -0.19% | fast | met, schematic |
+| SAR asserts DONE in the system run (own row) | 1 | 1 | every corner | met, schematic |
+| settling to 1% after the range step | printed | 9.8 us | fast | stretch |
+| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.230 V | slow, input first | met, schematic |
 | largest gate voltage at 3.6 V (own row) | ≤ 3.3 V | 3.04 V | fast, 125 C, no load | met, schematic |
-| VOUT with IBIAS missing, 3.6 V, 125 C (own row) | ≤ 0.12 V | 11 mV | typical | met, schematic |
+| VOUT with IBIAS missing, 3.6 V, 125 C (own row) | ≤ 0.12 V | 0.6 mV | fast | met, schematic |
 | model against transistors, PSR at 1 MHz | ±3 dB | none | | not built, pending |
 | SAR bench, reset test, OpenROAD flow | | none | | not built, pending |
 
-(1) From `signoff sim signoff/mast_quiet.toml load_step --corner slow`, after the node set was
-widened; the whole run before that fix could not solve the slow operating point at 200 mOhm.
-(2) Filled from the closing CI run; see signoff/pending for the state of the row.
-(3) From `signoff sim signoff/mast_quiet.toml system --corner fast`, after the supply monitor's fix;
-the typical run of the whole sign-off gave +0.09% at code 8 from +2.66% untrimmed.
-(4) From `signoff sim signoff/mast_quiet.toml powerup --corner fast`, after the same fix.
+In the system run the SAR moved the output from +2.66% to +0.09% at typical (code 8), from +2.37% to
+-0.19% at fast (code 8), and from -3.26% to -0.06% at slow (code 26), where VREF is 3% low.
 
 The plot shows the typical system run: power-up in the 1.2 V range, 20 mA at 60 us, the step to
 1.8 V at 100 us, and the SAR from 190 us. VREF is 3% high in this run, so code 16 is 2.7% high and

@@ -109,3 +109,15 @@ simulations at the corner named, run with `signoff sim`.
 - Cause: the node set covered VOUT, E and G only, and Newton's iteration did not find the feedback
   node from there.
 - Fix: the node set also gives VFB and VCL.
+
+## Operating points that fail or land on a second solution
+
+- Seen: after the supply monitor's change, `psr` and `dropout` at the slow corner failed their
+  operating points in CI. Trying other ngspice options on the same decks gave converged solutions
+  at 1.855 V and 2.18 V on the 1.8 V range besides the right one at 1.796 V.
+- Cause: the whole regulator has more than one DC solution (one of them with VFB 3% high, where the
+  output sink trips), and Newton's path between them changes with any small change of the netlist.
+- Fix: `psr` also sets VFB and VCL in its node set, `dropout` starts its operating point from gmin
+  stepping (noopiter), and both benches now refuse an operating point more than 2% from the range
+  instead of 5%, so the 3% solution cannot pass for regulation.
+
