@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from mast_quiet.sar import RESET_CODE, SarTrim  # noqa: E402
+from mast_quiet.sar import RESET_CODE, search  # noqa: E402
 from mast_quiet.spice_session import SpiceError, SpiceSession  # noqa: E402
 
 OFFSET_RANGE = 12e-3
@@ -116,9 +116,9 @@ def reference_voltage(seed):
     return 0.6 * (1.0 + 0.03 * u)
 
 
-def staircase_ends(powered_up):
+def staircase_ends(from_op):
     """End time of each code's step in the staircase."""
-    ends, time = [], 0.0 if powered_up else POWER_UP
+    ends, time = [], 0.0 if from_op else POWER_UP
     for index in range(len(CODES)):
         time += FIRST_STEP if index < 2 else STEP
         ends.append(time)
@@ -129,13 +129,13 @@ def ramp(level, on, up):
     return f"pwl(0 0 {on:g} 0 {up:g} {level:g})"
 
 
-def trim_sources(vlogic, powered_up):
+def trim_sources(vlogic, from_op):
     """PWL sources that walk the trim inputs through CODES, after the logic rail if it ramps."""
-    ends = staircase_ends(powered_up)
+    ends = staircase_ends(from_op)
     lines = []
     for bit in range(5):
         levels = [vlogic if code >> bit & 1 else 0.0 for code in CODES]
-        points = [f"0 {levels[0]:g}" if powered_up else f"0 0 {LOGIC_ON:g} 0 {LOGIC_UP:g} {levels[0]:g}"]
+        points = [f"0 {levels[0]:g}" if from_op else f"0 0 {LOGIC_ON:g} 0 {LOGIC_UP:g} {levels[0]:g}"]
         for index in range(1, len(CODES)):
             start = ends[index - 1]
             points.append(f"{start:.9g} {levels[index - 1]:g} {start + EDGE:.9g} {levels[index]:g}")
@@ -144,10 +144,10 @@ def trim_sources(vlogic, powered_up):
     return "\n".join(lines)
 
 
-def write_deck(path, powered_up, vdd, vlogic, vref, vtarget, **fields):
+def write_deck(path, from_op, vdd, vlogic, vref, vtarget, **fields):
     """The whole regulator, started from an operating point near regulation or powered up from zero."""
     sel = vlogic if vtarget == 1.8 else 0
-    if powered_up:
+    if from_op:
         supplies = (f"Vin vin_src 0 {vdd}\nRin vin_src vin 50m\nVlogic vlogic 0 {vlogic}\n"
                     f"Ibias vin ibias 5u\nVref vref_src 0 {vref:.9f}")
         select = f"Vsel sel_src 0 dc {sel}"
@@ -166,7 +166,7 @@ def write_deck(path, powered_up, vdd, vlogic, vref, vtarget, **fields):
         corners = " ".join(f"{time:.9g} 0" for time in sorted(set(times)))
         start = f"* breakpoints every 20 ns while the supplies ramp\nVfine fine 0 pwl({corners})\nRfine fine 0 1k"
     path.write_text(DECK.format(supplies=supplies, select=select, start=start, vlogic=vlogic,
-                                vtarget=vtarget, trim_sources=trim_sources(vlogic, powered_up), **fields))
+                                vtarget=vtarget, trim_sources=trim_sources(vlogic, from_op), **fields))
 
 
 class Comparator:
@@ -207,9 +207,9 @@ class Comparator:
         return 0.5 * (low + high)
 
 
-def settled_outputs(spice, powered_up):
+def settled_outputs(spice, from_op):
     """Run the staircase; return VOUT at the end of each code's step, failing where it has not settled."""
-    ends = staircase_ends(powered_up)
+    ends = staircase_ends(from_op)
     spice.command("save vout")
     spice.command(f"tran 0.1u {ends[-1]:.9g} 0 0.5u")
     time = np.array(spice.vector("time"))
@@ -253,15 +253,12 @@ def main():
     print(f"trim: seed {seed}, VREF {vref:.5f} V, {vtarget} V range, {iload * 1e3:g} mA", flush=True)
 
     # write the decks
-    common = dict(label=f"seed {seed}", header=header, netlist=netlist, vdd=vdd, vlogic=vlogic,
-                  vtarget=vtarget, resistance=f"{SOURCE_RESISTANCE:g}")
+    fields = dict(label=f"seed {seed}", header=header, netlist=netlist, resistance=f"{SOURCE_RESISTANCE:g}")
     comparator_deck = run_dir / "comparator.sp"
-    comparator_deck.write_text(COMPARATOR_DECK.format(**common))
-    fields = dict(label=f"seed {seed}", header=header, netlist=netlist, top=top, iload=iload, esr=esr,
-                  resistance=f"{SOURCE_RESISTANCE:g}")
+    comparator_deck.write_text(COMPARATOR_DECK.format(vdd=vdd, vlogic=vlogic, vtarget=vtarget, **fields))
     decks = [(True, run_dir / "trim_op.sp"), (False, run_dir / "trim_powerup.sp")]
-    for powered_up, path in decks:
-        write_deck(path, powered_up, vdd, vlogic, vref, vtarget, **fields)
+    for from_op, path in decks:
+        write_deck(path, from_op, vdd, vlogic, vref, vtarget, top=top, iload=iload, esr=esr, **fields)
 
     spice = SpiceSession(run_dir / "trim.log")
     try:
@@ -274,13 +271,13 @@ def main():
         spice.command("remcirc")
 
         # settle the regulator at every code, powering it up where the operating point fails
-        for powered_up, path in decks:
+        for from_op, path in decks:
             spice.command(f"source {path}")
             try:
-                outputs = settled_outputs(spice, powered_up)
+                outputs = settled_outputs(spice, from_op)
                 break
             except SpiceError as error:
-                if not powered_up or "operating point" not in str(error):
+                if not from_op or "operating point" not in str(error):
                     raise
                 print("trim: no operating point near regulation, powering up from zero instead", flush=True)
                 spice.command("remcirc")
@@ -293,19 +290,18 @@ def main():
     print(f"trim: code 16 gives {vout_before:.5f} V", flush=True)
 
     # step the SAR on the settled outputs
-    sar = SarTrim()
-    sar.falling_edge(True, False)
-    while not sar.done:
-        code = sar.trim
-        above = outputs[code] - vtarget > offset
-        print(f"trim: code {code:2d} gives {outputs[code]:.5f} V, {'above' if above else 'below'}", flush=True)
-        sar.falling_edge(True, above)
-    vout_after = outputs[sar.trim]
+    def above(code):
+        return outputs[code] - vtarget > offset
+
+    trim_code, tried = search(above)
+    for code in tried:
+        print(f"trim: code {code:2d} gives {outputs[code]:.5f} V, {'above' if above(code) else 'below'}", flush=True)
+    vout_after = outputs[trim_code]
 
     # report
     print(f"err_before_pct = {100 * (vout_before - vtarget) / vtarget:.4f}")
     print(f"err_after_pct = {100 * (vout_after - vtarget) / vtarget:.4f}")
-    print(f"trim_code = {sar.trim}")
+    print(f"trim_code = {trim_code}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     return 0
 

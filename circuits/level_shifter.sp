@@ -25,7 +25,7 @@ XMNHH X HOLD_HI VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; HOLD_HI sets X low, so 
 
 * power-up state
 * Without VLOGIC and before the hold is valid, both pull-downs are off; these set X high and Y low as VCL rises, so OUT starts low.
-XCX X VCL cap_cmim w=5u l=5u ; 37 fF, several times the latch nodes' own capacitance
+XCX X VCL cap_cmim w=5u l=5u ; 37 fF
 XCY Y VSS cap_cmim w=5u l=5u ; 37 fF, the mirror of XCX
 
 * cross-coupled loads
