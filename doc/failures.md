@@ -5,7 +5,7 @@ simulations at the corner named, run with `signoff sim`.
 
 ## Power-up stalled in the level shifters and the comparator latch
 
-- Seen: `powerup` and `system` at typical stopped with "timestep too small" at VIN of 1.0 to 1.4 V,
+- Seen: `powerup` and `system` at typical (`signoff sim`, one bench at a time) stopped with "timestep too small" at VIN of 1.0 to 1.4 V,
   whichever supply came first. ngspice named node ibias every time, which was not the cause: with the
   level shifters replaced by ideal sources the run went through.
 - Cause: before VLOGIC and a valid hold, both pull-downs of each level shifter are off, and the
@@ -16,19 +16,21 @@ simulations at the corner named, run with `signoff sim`.
   and Q to VSS in the comparator, so every latch rises in a known state (outputs low) before the hold
   takes over. The benches' step is limited to 20 ns, since the remaining regeneration at the
   monitor's edge still stalled with longer steps. `powerup` then met powerup_peak at 1.218 V in both
-  orders.
+  orders (`signoff sim signoff/mast_quiet.toml powerup --corner typical`).
 
 ## System run stalled at the load edge
 
-- Seen: `system` at typical stopped at 60 us, the start of the 20 mA ramp.
+- Seen: `system` at typical stopped at 60 us, the start of the 20 mA ramp
+  (`signoff sim signoff/mast_quiet.toml system --corner typical`).
 - Cause: with reltol=1e-4 alone, the current tolerance at the ramp's corner is too tight for the
   pass array's drain current; `load_step` had met the same.
 - Fix: abstol=1e-10 in the bench, as in `load_step`. Nothing in the circuit changed.
 
 ## Current-limit loop near 20 degrees
 
-- Seen: the plan's limiter overpowered the OTA at the gate node, giving a limit-loop crossover of 9 to
-  12 MHz against the gate pole near 4 MHz.
+- Seen: by the plan's own figures, its limiter overpowered the OTA at the gate node, giving a
+  limit-loop crossover of 9 to 12 MHz against the gate pole near 4 MHz. This was worked by hand, not
+  simulated.
 - Cause: the limiter's transconductance had to beat the OTA's whole tail at E, about eight times G_I.
 - Fix: the limiter steers the OTA's tail away instead (TSW, coarse and fine parts in `iloop_gi`),
   behind a 2.7 kHz low-pass that dominates the limit loop. The project's row phase_margin_limit holds
@@ -44,7 +46,8 @@ simulations at the corner named, run with `signoff sim`.
 
 ## Leakage threshold moved with rhigh
 
-- Seen: the output sink's leakage threshold moved by 0.16 V between typical and fast at 125 C.
+- Seen: the output sink's leakage threshold moved by 0.16 V between typical and fast at 125 C, in
+  the block's own bench during the first build (that run is not kept).
 - Cause: the rhigh reference resistor's temperature coefficient (-2300 ppm/K) against the NMOS
   tail's current.
 - Fix: the reference resistor is rppd (+170 ppm/K), a 0.7 MOhm serpentine.
@@ -55,15 +58,18 @@ simulations at the corner named, run with `signoff sim`.
   so each new code has only the clock's low half (10 us at 20 us a bit) to settle before the next
   decision.
 - Cause: both edges were chosen for the logic's simplicity.
-- Fix: none yet. 10 us covers the loop's settling after a 0.32 % step at 20 mA in the system run;
-  the SAR's full bench, which comes with the flow, must hold it at every corner.
+- Fix: none yet. With 10 us a bit the system run still trims within the limit at every corner
+  (function_corners in `signoff run`), but the settling before each decision was not measured on its
+  own. The SAR's full bench, which comes with the flow, must hold it.
 
 ## Current-loop transconductor over its budget
 
-- Seen: `iloop_gi` draws 10.8 uA at typical, against 7 uA in the plan's budget.
+- Seen: `iloop_gi` draws 10.58 uA at typical, against 7 uA in the plan's budget
+  (`signoff sim signoff/mast_quiet.toml budget_iq --corner typical`).
 - Cause: the limiter's threshold string, its two steering pairs and the low-pass bias added branches
   that the plan had not counted.
-- Fix: none needed for the rows: the idle current is 102 uA at typical, under the 120 uA limit. The budget
+- Fix: none needed for the rows: the idle current is 102.1 uA at typical, under the 120 uA limit
+  (quiescent_current in `signoff run`). The budget
   table in the README gives the measured figure.
 
 ## Supply monitor browned out its own rail at the hold edge
@@ -80,7 +86,7 @@ simulations at the corner named, run with `signoff sim`.
 ## Output sink put 3.37 V across three gates
 
 - Seen: `stress` at typical, 3.6 V, 125 C and 20 mA gave 3.373 V gate to drain in output_sink, over
-  the 3.3 V rating.
+  the 3.3 V rating (`signoff sim signoff/mast_quiet.toml stress --corner typical`).
 - Cause: the sink diode Y idles near VSS while the PMOS that feed it (XMPSW, XMPB) have their gates
   near VIN, and the overshoot switch XMN2 had its drain near VIN with its gate near VSS.
 - Fix: a PMOS cascode (XMPC) between those PMOS and Y, and an NMOS cascode (XMN2C) above XMN2, both
@@ -89,7 +95,7 @@ simulations at the corner named, run with `signoff sim`.
 
 ## Trim search from fresh operating points
 
-- Seen: 47 of 60 trim runs at typical failed ("transient op failed") when an operating point was
+- Seen: in the first whole `signoff run` of this build, 47 of 60 trim runs at typical failed ("transient op failed") when an operating point was
   solved from scratch at each new code, and one sample reported -1.76%.
 - Cause: every new code started the whole regulator from zero, and with the latches of the level
   shifters and the comparator the operating point often did not converge. A solution that ngspice
@@ -105,7 +111,7 @@ simulations at the corner named, run with `signoff sim`.
 
 ## Load step's operating point at the slow corner
 
-- Seen: `load_step` at slow with 200 mOhm ESR failed its operating point.
+- Seen: `load_step` at slow with 200 mOhm ESR failed its operating point (first whole `signoff run`).
 - Cause: the node set covered VOUT, E and G only, and Newton's iteration did not find the feedback
   node from there.
 - Fix: the node set also gives VFB and VCL.
@@ -113,7 +119,7 @@ simulations at the corner named, run with `signoff sim`.
 ## Operating points that fail or land on a second solution
 
 - Seen: after the supply monitor's change, `psr` and `dropout` at the slow corner failed their
-  operating points in CI. Trying other ngspice options on the same decks gave converged solutions
+  operating points in CI. Trying other ngspice options on copies of the CI decks (runs not kept) gave converged solutions
   at 1.855 V and 2.18 V on the 1.8 V range besides the right one at 1.796 V.
 - Cause: the whole regulator has more than one DC solution (one of them with VFB 3% high, where the
   output sink trips), and Newton's path between them changes with any small change of the netlist.
