@@ -1,12 +1,29 @@
 # mast-quiet build, tests and sign-off
 
-PYTHON ?= python3
 CONFIG := signoff/mast_quiet.toml
 RTL := rtl/sar_trim.sv rtl/sar_cosim.sv
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl test signoff typical clean
+# Benches' post scripts call python3, so the venv goes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-all: rtl
+.PHONY: all rtl venv test signoff typical clean
+
+all: venv rtl layout
+
+# Python environment from the pinned requirements
+venv: $(VENV)/.installed
+
+# A fresh Debian machine lacks ensurepip until python3-venv is installed.
+$(VENV)/.installed: requirements.txt
+	/usr/bin/python3 -c 'import ensurepip' 2>/dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # co-simulation image for ngspice's d_cosim
 rtl: build/rtl/sar_cosim.vvp
@@ -15,7 +32,7 @@ build/rtl/sar_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
@@ -28,3 +45,27 @@ typical: all
 
 clean:
 	rm -rf build
+
+# drawn core: layout and its LVS schematic
+.PHONY: layout
+
+layout: build/gds/ldo_core.gds build/schematic/ldo_core.sp
+
+build/gds/ldo_core.gds: layout/ldo_core.py circuits/ldo_core.sp circuits/ota.sp circuits/follower.sp \
+		circuits/pass_array.sp circuits/iloop_gi.sp
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/ldo_core.py
+
+build/schematic/ldo_core.sp: layout/core_netlist.py circuits/ldo_core.sp circuits/ota.sp \
+		circuits/follower.sp circuits/pass_array.sp circuits/iloop_gi.sp
+	python3 layout/core_netlist.py
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := psr loop load_step dropout leakage iq powerup startup vfb_coupling \
+	vclamp_load level_shifter_tran comparator_decide output_sink_dc supply_monitor_dc
+.PHONY: crossings
+
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		-j $${JOBS:-8} --out build/signoff/crossings > build/crossings.log; \
+		status=$$?; cat build/crossings.log; exit $$status

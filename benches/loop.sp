@@ -1,4 +1,5 @@
 * Loop gains of the regulator
+.include $ROOT/circuits/ldo_core.sp
 .param iload=0.02 esr=0.01 vrange=1.8
 .param vselect={min(vdd - 0.15, 3.0)} range_high={vrange > 1.5 ? 1 : 0}
 .param lbreak=1e12 cbreak=1e6
@@ -16,15 +17,9 @@ Vhold hold 0 0
 Vrng rng 0 {vrange}
 Vmode mode 0 {limload}
 
-* core built from its leaf blocks so that each loop can be broken
+* bias and the core, with its loops brought out at ports
 XB vin 0 ibias vbn vbnc vbp vbpc bias
-XOTA vin 0 inp vref e vbn vbp vbpc tail tsw fe fd ota
-XFOL vin 0 e g hold vbp follower
-XPASS vin g vout sense pass_array
-XGI vin 0 vout sense hp gin gref lin lref fe fd tail tsw vbn vbp iloop_gi
-CWE e 0 10f
-CWG g 0 0.5p
-CWS sense 0 50f
+Xcore vin 0 vout inp vref hold e vbn vbnc vbp vbpc sense hp gin gref lin lref ldo_core
 
 * divider at code 16 with its selects at the level shifters' rail, and the output sink
 Vs18 s18 0 {vselect * range_high}
@@ -69,7 +64,7 @@ RCL lrs lref 1e12
 
 * Start the operating point near regulation, because from zero it can stop silently
 * in a transient solution with the output at a rail
-.nodeset v(vout)={vrange} v(e)={vdd-1.6} v(g)={vdd-0.85}
+.nodeset v(vout)={vrange} v(e)={vdd-1.6} v(xcore.g)={vdd-0.85}
 
 .control
 set wr_singlescale

@@ -25,6 +25,10 @@ def main(pairs):
             loop = figure[len("pm_"):-len("_deg")]
             lines.append(f"{figure} = {margin.pm_deg:.2f}")
             lines.append(f"{loop}_peak_gain = {margin.peak_gain:.4g}")
+            lines.append(f"gm_{loop}_db = {margin.gm_db:.2f}")
+            if margin.gm_bounded:
+                print(f"loop_post: {data}: phase lag stays under 180 degrees, gain margin is the attenuation "
+                      "at the last frequency", file=sys.stderr)
             crossings = ", ".join(f"{hz:.4g} Hz" for hz in margin.crossings_hz) or "none"
             print(f"loop_post: {data}: unity crossings {crossings}", file=sys.stderr)
     except MeasurementError as error:

@@ -153,7 +153,7 @@ def write_deck(path, from_op, vdd, vlogic, vref, vtarget, **fields):
         select = f"Vsel sel_src 0 dc {sel}"
         start = ("* start near regulation, with the comparator's latch reset\n"
                  f".nodeset v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
-                 f".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vdd - 0.1:g} v(xldo.xcompare.q)=0 "
+                 f".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vdd - 0.1:g} v(xldo.vsel)={vdd - 0.1:g} v(xldo.xcompare.q)=0 "
                  f"v(xldo.xcompare.qb)={vdd - 0.1:g}")
     else:
         supplies = (f"Vin vin_src 0 {ramp(vdd, 0, RAMP)}\nRin vin_src vin 50m\n"

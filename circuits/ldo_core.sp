@@ -1,6 +1,6 @@
 * Regulating core
 
-.subckt ldo_core VIN VSS VOUT VFB VREF HOLD_B E VBN VBNC VBP VBPC
+.subckt ldo_core VIN VSS VOUT VFB VREF HOLD_B E VBN VBNC VBP VBPC SENSE HP GIN GREF LIN LREF
 
 * error amplifier and gate drive
 XOTA VIN VSS VFB VREF E VBN VBP VBPC TAIL TSW FE FD ota
@@ -9,10 +9,11 @@ XFOL VIN VSS E G HOLD_B VBP follower
 * pass devices
 XPASS VIN G VOUT SENSE pass_array
 
-* current loop, joined here and broken only in the loop bench
-XGI VIN VSS VOUT SENSE HP HP VOUT SENSE VOUT FE FD TAIL TSW VBN VBP iloop_gi
+* current loop and limiter
+* HP to GIN, VOUT to GREF, SENSE to LIN and VOUT to LREF are joined in ldo_top, so the loop bench can break them.
+XGI VIN VSS VOUT SENSE HP GIN GREF LIN LREF FE FD TAIL TSW VBN VBP iloop_gi
 
-* estimated wire loads
+* estimated wire loads, left out of the LVS schematic
 CWE E VSS 10f ; short route from the OTA to the follower
 CWG G VSS 0.5p ; gate bus along the 11 mm array
 CWS SENSE VSS 50f

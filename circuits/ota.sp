@@ -19,10 +19,13 @@ XM6 FE VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=2
 XM7 D VBN FD VSS sg13_hv_nmos w=10u l=1u ng=2 ; wide cascode on VBN leaves the sinks about 0.3 V, so the output floor stays low
 XM8 OUT VBN FE VSS sg13_hv_nmos w=10u l=1u ng=2
 
-* mirror on VIN, left without cascode so that the output reaches VIN - 0.1 V and the pass gate
-* reaches VIN, because R_EO sets the output resistance anyway
-XM9 D D VIN VIN sg13_hv_pmos w=8u l=2u ng=2
-XM10 OUT D VIN VIN sg13_hv_pmos w=8u l=2u ng=2
+* self-biased cascode mirror on VIN
+* The resistor's drop puts the cascode gates 0.3 V under the mirror gates, so E reaches VIN - 0.25 V with no bias branch.
+XM9 DA DG VIN VIN sg13_hv_pmos w=8u l=2u ng=2
+XM10 OA DG VIN VIN sg13_hv_pmos w=8u l=2u ng=2
+XM9C DG D DA VIN sg13_hv_pmos w=8u l=1u ng=2
+XM10C OUT D OA VIN sg13_hv_pmos w=8u l=1u ng=2
+XRC DG D VSS rppd w=0.5u l=115u ; 60 kOhm at 5 uA, under the cascode's threshold at every corner
 
 * output resistor to a replica of the output level
 XMR1 R1 R1 VIN VIN sg13_hv_pmos w=11u l=0.5u ng=1 ; one pass finger at 2 uA

@@ -147,3 +147,109 @@ and the three that concern parts built here were fixed in the circuit or the ben
      - The system bench sets VREF 3% high (typical, fast) or 3% low (slow), so code 16 misses the
        limit by about 2.7%, and prints no final error unless DONE is asserted.
      - function_typical and function_corners, and the project's row sar_done (``system``).
+
+Review of the first transistor build
+------------------------------------
+
+Runs on the first transistor build found eight cases, and the revised plan that answers them was read
+again by a reviewer who had only the specification and the revised plan. That reviewer worked the
+cases at the worst corner by hand, with a few device runs of the kit's models, and added four
+findings (R1 to R4). Every figure in this table is from the schematic, run with
+``signoff sim signoff/mast_quiet.toml BENCH --corner CORNER`` unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - PSR at slow and 2.7 V in was 26.6 dB at 1 MHz and 50.6 dB at 10 kHz. Below the clamp level
+       VCL carries the whole input ripple, and the select shifters' outputs on the tap-tree gates
+       couple it into VFB at about -21 dB.
+     - blocks psr_1mhz and psr_10khz at low input
+     - SELECT_FIX
+     - SELECT_COVER
+   * - 2
+     - A 0.2 Ohm short from 10 mA draws about 670 mA for 20 us and then 145 to 167 mA, because the
+       limiter only steers the OTA's tail, behind a 2.7 kHz low-pass.
+     - hazard to the part and its supply
+     - Not fixed yet. SHORT_FIX
+     - The project's rows short_steady and short_peak_after_10us (``short``, every corner), listed
+       on signoff/pending with their figures.
+   * - 3
+     - The OTA's mirror was a simple mirror, where the specification names a PMOS cascode mirror on
+       VIN.
+     - departs from the specification
+     - A self-biased cascode mirror. A 60 kOhm rppd resistor in the diode branch sets the cascode
+       gates 0.3 V under the mirror gates, so no bias branch is needed and E still reaches about
+       VIN - 0.25 V. A low-voltage cascode biased from its own diode on VIN was tried first and
+       left the slow corner's operating point unsolved (doc/failures.md). OTA_RESULT
+     - leakage_regulation, psr_1mhz and psr_10khz at every corner.
+   * - 4
+     - The loop bench rebuilt the core from its blocks, so it could never simulate a drawn core.
+     - blocks phase-margin rows on the extracted core
+     - ldo_core brings out SENSE, HP, GIN, GREF, LIN and LREF, ldo_top joins them, and ``loop``
+       instantiates ldo_core and breaks the loops at those ports.
+     - Every row of ``loop`` and ``limit_loop``.
+   * - 5
+     - No stability figure for vclamp's PG loop or the output sink's leakage path, no start-up row
+       for vclamp or the supply monitor's rail, and no gain margins.
+     - risks every row through an unshown oscillation
+     - Gain margins are now printed beside every phase margin and held to 10 dB in the project's
+       rows gain_margin_vloop, gain_margin_iloop, their mid-load rows and gain_margin_limit. The
+       PG loop, the sink path and both start-up rows are not built yet.
+     - The gain-margin rows (``loop``, ``limit_loop``) and the measurement's tests. The rest is
+       listed on signoff/pending as ``loop_selfbiased``.
+   * - 6
+     - Gate stress was read from operating points that converged only through ngspice's transient
+       fallback.
+     - lifetime of the part
+     - Not built yet.
+     - Listed on signoff/pending (stress_transient, hold_gate_stress).
+   * - 7
+     - Converged operating points at 1.855 V and 2.18 V on the 1.8 V range could be latches.
+     - risks every row
+     - A bench holds VOUT at each level through 1 Ohm for 60 us and lets go. The output returns to
+       within 0.6% at every corner, so neither state holds.
+     - The project's row second_state_return (``second_state``, both levels, every corner).
+   * - 8
+     - In a clean clone ``make test`` stopped with "No module named pytest" and ``make typical``
+       needed matplotlib, because only the CI script built the venv.
+     - blocks the README's commands
+     - Both targets build build/venv from requirements.txt (and install python3-venv where it is
+       missing), and the CI script calls them.
+     - The CI script on a clean clone with an empty HOME.
+   * - R1
+     - A budget of -80 dB from VIN to VFB at 1 MHz allows about 0.12 fF of rippling gate capacitance
+       on a 133 kOhm divider node, and one minimum hv switch has 0.6 fF, so no sizing of the tree
+       meets it while its gates sit on VCL.
+     - blocks psr_1mhz at low input, costs the stretch row
+     - The six select shifters run from their own rail behind two RC sections (case 1).
+     - As case 1.
+   * - R2
+     - A limiter that is a transconductor into E cannot be both accurate and stable. To hold 60 mA
+       within 10% its transconductance must reach about 220 uS, which with C_E alone crosses near
+       210 MHz, and a capacitor on E large enough to stabilise it takes the I loop below the high-pass
+       corner.
+     - blocks the short-circuit rows, or PSR if the capacitor is taken
+     - Not fixed yet. The limiter needs its own integrating capacitor on an inner node, crossing
+       between 100 kHz and 0.5 p_BO, and a known OTA pull-down current to beat.
+     - As case 2.
+   * - R3
+     - Pass g_m grows 1.85 times from 20 to 60 mA, so an I loop set at 20 mA crosses near 1.1 p_BO in
+       current limit.
+     - risks phase_margin_iloop in current limit
+     - Not fixed yet. The G_I window is to be set at 60 mA and slow, -40 C, with the limiter of R2.
+     - Listed on signoff/pending with case 2.
+   * - R4
+     - A cascode bias set as VIN minus a fixed offset keeps the mirror saturated at slow, -40 C only
+       by limiting E to about VIN - 0.46 V at fast, 125 C, which misses the follower's cut-off by
+       about 120 mV.
+     - risks leakage_regulation
+     - The self-biased mirror of case 3 puts a resistor drop, not a fixed offset, between the gates,
+       so the top of E is VIN minus two saturation voltages at every corner.
+     - leakage_regulation at fast, 125 C, both ranges.

@@ -72,6 +72,37 @@ def test_two_pole_loop(tmp_path):
     assert len(margin.crossings_hz) == 1
 
 
+def test_three_pole_gain_margin(tmp_path):
+    freq, loop = simulate("loop_three_pole", tmp_path)
+    margin = phase_margin(freq, loop)
+    expected = 20 * np.log10(8 / 4)
+    print(f"three-pole loop: gain margin {margin.gm_db:.2f} dB, exact {expected:.2f}")
+    assert not margin.gm_bounded
+    assert margin.gm_db == pytest.approx(expected, abs=0.1)
+
+
+def test_two_pole_gain_margin_is_a_bound(tmp_path):
+    freq, loop = simulate("loop_two_pole", tmp_path)
+    margin = phase_margin(freq, loop)
+    expected = -20 * np.log10(abs(1000 * pole(1e8, 1e3) * pole(1e8, 1e6)))
+    print(f"two-pole loop: gain margin at least {margin.gm_db:.2f} dB, exact bound {expected:.2f}")
+    assert margin.gm_bounded
+    assert margin.gm_db == pytest.approx(expected, abs=0.2)
+
+
+def test_gain_margin_takes_smallest_crossing():
+    log_freq = np.linspace(1, 8, 7001)
+    for first, second in ((2.0, 4.0), (4.0, 2.0)):
+        # phase lag swings through 180 degrees near 100 kHz and again near 1 MHz, at unequal gains
+        magnitude = np.where(log_freq < 4, 10.0, np.where(log_freq < 5.75, 1 / first, 1 / second))
+        phase = np.where(log_freq < 4.5, -60.0 - 240.0 * np.clip(log_freq - 4.0, 0.0, 0.5),
+                         -180.0 + 15.0 * np.sin(2 * np.pi * (log_freq - 4.5)))
+        margin = phase_margin(10 ** log_freq, magnitude * np.exp(1j * np.radians(phase)))
+        print(f"gains 1/{first:g} and 1/{second:g}: gain margin {margin.gm_db:.2f} dB")
+        assert not margin.gm_bounded
+        assert margin.gm_db == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
 def test_swapped_sign_fails(tmp_path):
     freq, loop = simulate("loop_swapped", tmp_path)
     with pytest.raises(MeasurementError, match="positive feedback"):

@@ -17,6 +17,8 @@ class Margin:
     peak_gain: float
     crossings_hz: list = field(default_factory=list)
     margins_deg: list = field(default_factory=list)
+    gm_db: float = math.inf
+    gm_bounded: bool = False
 
 
 def load_wrdata(path):
@@ -100,8 +102,11 @@ def phase_margin(freq, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360.0 * round(phase[peak_index] / 360.0)
 
+    log_freq = np.log10(freq)
+    log_magnitude = np.log10(magnitude)
+    gm_db, bounded = _gain_margin(log_freq, log_magnitude, phase)
     if peak_gain <= 1.0:
-        return Margin(pm_deg=180.0, peak_gain=peak_gain)
+        return Margin(pm_deg=180.0, peak_gain=peak_gain, gm_db=gm_db, gm_bounded=bounded)
     if abs(phase[peak_index]) > 90.0:
         raise MeasurementError(
             f"positive feedback: gain {peak_gain:.3g} at {freq[peak_index]:.4g} Hz with phase "
@@ -111,8 +116,6 @@ def phase_margin(freq, loop_gain):
             f"the loop gain is still {magnitude[-1]:.3g} at the last frequency, {freq[-1]:.4g} Hz")
 
     # interpolate each crossing of unity gain on log frequency
-    log_freq = np.log10(freq)
-    log_magnitude = np.log10(magnitude)
     above = magnitude > 1.0
     crossings, margins = [], []
     for index in np.nonzero(above[:-1] != above[1:])[0]:
@@ -120,4 +123,24 @@ def phase_margin(freq, loop_gain):
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
         crossings.append(float(10 ** (log_freq[index] + share * (log_freq[index + 1] - log_freq[index]))))
         margins.append(float(180.0 - abs(crossing_phase)))
-    return Margin(pm_deg=min(margins), peak_gain=peak_gain, crossings_hz=crossings, margins_deg=margins)
+    return Margin(pm_deg=min(margins), peak_gain=peak_gain, crossings_hz=crossings, margins_deg=margins,
+                  gm_db=gm_db, gm_bounded=bounded)
+
+
+def _gain_margin(log_freq, log_magnitude, phase):
+    """Smallest attenuation where the phase lag reaches 180 degrees.
+
+    Where it never does within the sweep, the attenuation at the last frequency is returned as a
+    lower bound, flagged True, because it holds only while the gain keeps falling past the sweep.
+    """
+    beyond = np.abs(phase) >= 180.0
+    margins = []
+    for index in np.nonzero(beyond[:-1] != beyond[1:])[0]:
+        share = (180.0 - abs(phase[index])) / (abs(phase[index + 1]) - abs(phase[index]))
+        crossing = log_magnitude[index] + share * (log_magnitude[index + 1] - log_magnitude[index])
+        margins.append(float(-20.0 * crossing))
+    if beyond[0]:
+        margins.append(float(-20.0 * log_magnitude[0]))
+    if margins:
+        return min(margins), False
+    return float(-20.0 * log_magnitude[-1]), True

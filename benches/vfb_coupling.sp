@@ -1,0 +1,65 @@
+* Supply coupling into the feedback node
+.param iload=0.02 esr=0.01 vrange=1.8
+.include $ROOT/circuits/ldo_top.sp
+.include $ROOT/circuits/ldo_core.sp
+.include $ROOT/benches/lib/board.sp
+
+Vsup vsup 0 dc {vdd} ac 1
+Vbias bias_supply 0 3.0
+Ibias bias_supply ibias 5u
+Iload vout 0 {iload}
+Iprobe 0 vout dc 0 ac 0
+Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
+Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
+
+* Start near regulation, as in the psr bench.
+.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1} v(xboard.xdut.vsel)={vdd-0.1}
+.nodeset v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+
+.control
+save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)
+op
+let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+
+* retry from gmin stepping
+* Retry only when the first operating point misses regulation. Newton's first try at slow and 3.0 V fell back to a transient operating point that left VSEL short of VCL.
+if op1.regulated eq 0
+  echo "vfb_coupling: operating point missed, retrying from gmin stepping"
+  option noopiter
+  op
+  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+end
+echo "vfb_coupling: VCL $&v(xboard.xdut.vcl) V, VSEL $&v(xboard.xdut.vsel) V"
+if regulated
+  echo "vfb_coupling: operating point regulated, ripple on the supply"
+else
+  echo "vfb_coupling: output not regulated at the operating point"
+  quit 1
+end
+
+* ripple on the supply
+ac lin 1 1meg 1meg
+let vfb1 = v(xboard.xdut.vfb)
+let vout1 = v(vout)
+let vin1 = v(xboard.vin)
+set supply_run = $curplot
+
+* current into VOUT, supply quiet
+echo "vfb_coupling: current into the output, supply quiet"
+alter vsup acmag = 0
+alter iprobe acmag = 1m
+ac lin 1 1meg 1meg
+let vfb2 = v(xboard.xdut.vfb)
+let vout2 = v(vout)
+let vin2 = v(xboard.vin)
+
+* remove the path through VOUT
+* VFB is linear in VIN and VOUT on this operating point, so the two runs give VFB against VIN with VOUT held still. A divider ratio taken from the operating point would leave the string's own phase shift at 1 MHz in the figure, an error as large as the budget.
+let coupling = ({$supply_run}.vfb1 * vout2 - vfb2 * {$supply_run}.vout1) / ({$supply_run}.vin1 * vout2 - vin2 * {$supply_run}.vout1)
+let vfb_coupling_db = db(coupling)
+let vfb_total_db = db({$supply_run}.vfb1 / {$supply_run}.vin1)
+print vfb_total_db
+print vfb_coupling_db
+.endc
+.end

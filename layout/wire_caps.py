@@ -1,0 +1,44 @@
+# Wiring capacitance of nets in the extracted core
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ESTIMATES = {"E": 10e-15, "G": 0.5e-12, "SENSE": 50e-15}
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = text.lower().rstrip("f") if text.lower().endswith("ff") else text.lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def main():
+    path = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "build/extracted/ldo_core.spice")
+    total = defaultdict(float)
+    to_ground = defaultdict(float)
+    to_supply = defaultdict(float)
+
+    # sum the wiring capacitors on each net
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        first, second, farads = words[1].upper(), words[2].upper(), value(words[3])
+        for net, other in ((first, second), (second, first)):
+            total[net] += farads
+            if other == "VSS":
+                to_ground[net] += farads
+            if other == "VIN":
+                to_supply[net] += farads
+
+    print("| Net | Estimate (fF) | Extracted total (fF) | to VSS (fF) | to VIN (fF) |")
+    print("|---|---|---|---|---|")
+    for net, estimate in ESTIMATES.items():
+        print(f"| {net} | {estimate * 1e15:.1f} | {total[net] * 1e15:.1f} | "
+              f"{to_ground[net] * 1e15:.1f} | {to_supply[net] * 1e15:.1f} |")
+
+
+if __name__ == "__main__":
+    main()

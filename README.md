@@ -143,29 +143,38 @@ than planned. Both loops still keep 61 degrees or more at every corner.
 
 ## Using it
 
-You need the `signoff` command, which is the project's sign-off, with ngspice 45, Icarus Verilog and
-the IHP SG13G2 kit under $PDK_ROOT. Only a run that ends SIGNOFF PASS is signed off. The design is at
-SIGNOFF OPEN: what is not yet met or built is listed, with its figure and reason, in signoff/pending.
+You need `signoff`, the project's sign-off command, which the project uses as installed and does not
+change. Only a run whose last line is SIGNOFF PASS is signed off. You also need ngspice 45, Icarus
+Verilog, KLayout, Magic and netgen, and the IHP SG13G2 kit under $PDK_ROOT. The design is at SIGNOFF
+OPEN: what is not yet met or built is listed, with its figure and reason, in signoff/pending.
 
 Run the whole regulator at the typical corner, which writes doc/system_typical.png:
 
     make typical
 
-Pass the tests (pytest on the measurements, the SAR model and the generated divider):
+Run the tests (measurements, kit-rule counts, SAR model, generated divider):
 
     make test
 
-The Python packages are pinned in requirements.txt. .ci/run builds a venv from them, builds the RTL,
-runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+Both commands build build/venv from the pinned requirements.txt first, and install Debian's
+python3-venv where it is missing, so they work on a fresh machine. `make layout` draws the core into
+build/gds/ldo_core.gds and writes its LVS schematic, and `make all` builds the venv, the RTL and the
+layout. .ci/run calls `make all` and `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending.
+
+`make crossings` runs the block benches at the crossings of the specification's ranges, outside CI,
+with the configuration in crossings/. Its results are recorded in doc/crossings.md.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; divider.sp is written by divider_gen.py |
+| layout/ | the core's klayout.db script, its LVS schematic writer, and a wire-capacitance report |
 | rtl/ | SAR (sar_trim.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, post scripts, the trim command bench, block benches in blocks/ |
-| python/mast_quiet/ | PSR, phase-margin, transient and stress measurements, SAR model, ngspice session |
-| tests/ | pytest, with inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits, the pending list |
-| doc/ | design review, failure notes, plot script |
+| python/mast_quiet/ | PSR, phase- and gain-margin, transient, stress and kit-rule measurements, SAR model, ngspice session |
+| tests/ | pytest, inputs in tests/cases/ (GDS cases written by make_kit_rule_cases.py), fault patches in tests/faults/ |
+| signoff/ | the two configurations, the locked limits, the pending list |
+| crossings/ | configuration of the crossings run |
+| doc/ | design review, failure notes, crossings, plot scripts and plots |

@@ -127,3 +127,69 @@ simulations at the corner named, run with `signoff sim`.
   stepping (noopiter), and both benches now refuse an operating point more than 2% from the range
   instead of 5%, so the 3% solution cannot pass for regulation.
 
+
+## Supply ripple on the tap-tree gates at low input
+
+- Seen: `signoff sim signoff/mast_quiet.toml psr --corner slow --at vdd=2.7` gave 26.6 dB at 1 MHz and
+  50.6 dB at 10 kHz. Below about 2.9 V in, VCL sits under its clamp level and carries the whole input
+  ripple.
+- Cause: six level shifters on VCL drive the gates of the divider's hv NMOS tap tree, and the gate
+  capacitance of those switches couples VCL into VFB, about -21 dB at 1 MHz through the divider's
+  133 kOhm. No sizing of the switches can bring that path near -80 dB, since one minimum switch already
+  has 0.6 fF against the 0.12 fF that budget allows.
+- Fix: the six select shifters (SEL18, TRIM0 to TRIM4) now run from VSEL, a rail of their own from
+  select_filter, two sections of 1 MOhm rhigh and 10 pF cmim fed from VCL. A long diode-connected hv
+  PMOS from VCL to VSEL keeps VSEL within one threshold of VCL while the filter charges at power-up,
+  because with the selects low the tree is open and VFB floats. The clock shifter and the comparator
+  stay on VCL. At 3.6 V and 125 C, leakage leaves VSEL 17 mV below VCL (`vfb_coupling --corner fast`).
+  With a copy of psr.sp that sets VSEL in its node set, `psr --corner slow` gave 54.8 dB at 1 MHz and
+  63.0 dB at 10 kHz at 2.7 V (54.8 and 61.2 dB at 3.0 V), and `psr --corner fast` gave 62.6 and
+  65.3 dB at 3.6 V (63.7 and 61.2 dB at 3.0 V). `powerup --corner slow,fast` peaked at 1.231 V,
+  `iq --corner typical` gave 102.1 uA, and `system --corner typical` ended with DONE at code 8 and +0.09%.
+- Still open: the operating point. VSEL and the filter's middle node VF1 must be in a bench's node
+  set, or the whole regulator falls back to a transient operating point with VSEL short of VCL and
+  VOUT high. At typical the psr deck found no operating point even with both set, so typical has no
+  PSR figure yet, and `vfb_coupling --corner slow` at 3.0 V still fails its operating point. The same
+  run gave -61.6 dB when the deck went straight to gmin stepping, which in turn failed at typical.
+- Still open: the OTA's input pair. `vfb_coupling` gave -60.5 dB at slow and 2.7 V, -63.3 dB at
+  typical and -65.2 dB at fast. The slow deck with VSEL held by an ideal source gave -60.8 dB, so the
+  filter has removed the tree's share, and with the gate of XM1 cut from VFB at 1 MHz it gave -88.8 dB.
+  The rest comes through XM1's gate capacitance, most likely from supply ripple on the OTA's tail,
+  and the vfb_coupling rows stay unmet until that path is fixed in the OTA.
+
+## Cascode mirror biased from its own diode
+
+- Seen: with the OTA's mirror made a low-voltage cascode, its gates biased by a PMOS diode on VIN at
+  2.5 uA, `signoff sim signoff/mast_quiet.toml psr --corner typical,slow,fast` solved no operating
+  point at slow (3.0 V in), and at typical the transient fallback landed at 1.8585 V, the solution
+  where the output sink trips.
+- Cause: the bias diode and the two cascode drains added three nodes that Newton's iteration had to
+  find from no node set, and node sets on them (tried at D, DA and VPC) still failed at slow.
+- Fix: a self-biased cascode mirror. A 60 kOhm rppd resistor in the diode branch sets the cascode
+  gates 0.3 V under the mirror gates, with no bias branch. The same run then gave 55.0 dB at 1 MHz and
+  63.7 dB at 10 kHz at typical, and 59.5 dB and 61.2 dB at fast, from the schematic.
+
+## Shorter trim steps
+
+- Seen: with 10 us a code instead of 20 us, `signoff sim signoff/mast_quiet.toml trim --corner
+  typical --samples 2` failed three of four runs with "code 1 did not settle to 0.1 mV".
+- Cause: the step from code 16 to code 0 and then 1 moves VOUT by 5% and 0.3%, and with the select
+  shifters behind their RC rail it needs more than 5 us to settle within 0.1 mV.
+- Fix: none. The step stays 20 us, and the trim bench's CPU time stays as it was (about 2.5 minutes
+  a sample on a loaded machine). The same run with 20 us met trim_error at -0.23% to -0.18%.
+
+## Current limit in a short
+
+- Seen: `signoff sim signoff/mast_quiet.toml short --corner typical,slow,fast` (0.2 Ohm from 10 mA)
+  gave a largest input current from 10 us after the short of 337 mA at slow and 389 mA at fast, and
+  145 mA and 165 mA after 180 us. The typical run failed its operating point. The limit loop's
+  own bench (`limit_loop`) gave a peak loop gain of 0.17 at typical, so the loop never reaches unity.
+- Cause: the limiter only steers the OTA's tail away, behind a 2.7 kHz low-pass. With the tail gone,
+  E rests where the mirror's balance and R_EO leave it instead of being pushed towards VIN, and the
+  low-pass keeps the limiter out for the first tens of microseconds.
+- Fix: none yet. A transconductor from the sense voltage into E was worked through first. To hold
+  60 mA within 10% it needs about 220 uS against R_EO, and with C_E alone that loop crosses far above
+  the gate pole, while a capacitor on E large enough to stabilise it takes the I loop below its
+  high-pass corner. The next attempt is an integrating limiter with its capacitor on an inner node,
+  crossing near 100 kHz below the E pole, working against the OTA's known 10 uA pull-down once the
+  tail is steered away. The short rows stay on signoff/pending.
