@@ -171,13 +171,21 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
        VCL carries the whole input ripple, and the select shifters' outputs on the tap-tree gates
        couple it into VFB at about -21 dB.
      - blocks psr_1mhz and psr_10khz at low input
-     - SELECT_FIX
-     - SELECT_COVER
+     - The six select shifters run from VSEL, a rail of their own behind two sections of 1 MOhm rhigh
+       and 10 pF cmim from VCL, with a long diode from VCL that lets VSEL follow at power-up. The
+       clock shifter and the comparator stay on VCL. PSR at slow and 2.7 V is now 54.8 dB at 1 MHz and
+       63.0 dB at 10 kHz. VFB still carries -60.5 to -65.2 dB of the input at 1 MHz, against the
+       revised budget of -80 dB, through the OTA input pair's gate capacitance. That path is not fixed
+       yet.
+     - The project's rows psr_1mhz_own_supply and psr_10khz_own_supply (``psr`` at each corner's own
+       input), and vfb_coupling and vfb_coupling_3v0 (``vfb_coupling``), the last two listed on
+       signoff/pending with their figures.
    * - 2
      - A 0.2 Ohm short from 10 mA draws about 670 mA for 20 us and then 145 to 167 mA, because the
        limiter only steers the OTA's tail, behind a 2.7 kHz low-pass.
      - hazard to the part and its supply
-     - Not fixed yet. SHORT_FIX
+     - Not fixed yet. The measured figures, the cause and the next attempt are in the failure notes
+       (Current limit in a short). Case R2 below sets what the new limiter must do.
      - The project's rows short_steady and short_peak_after_10us (``short``, every corner), listed
        on signoff/pending with their figures.
    * - 3
@@ -187,7 +195,8 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - A self-biased cascode mirror. A 60 kOhm rppd resistor in the diode branch sets the cascode
        gates 0.3 V under the mirror gates, so no bias branch is needed and E still reaches about
        VIN - 0.25 V. A low-voltage cascode biased from its own diode on VIN was tried first and
-       left the slow corner's operating point unsolved (doc/failures.md). OTA_RESULT
+       left the slow corner's operating point unsolved (see the failure notes). PSR at typical rose from 50.8 dB to 55.0 dB at 1 MHz
+       on the schematic, and the leakage row at fast, 125 C reads +0.95% as before.
      - leakage_regulation, psr_1mhz and psr_10khz at every corner.
    * - 4
      - The loop bench rebuilt the core from its blocks, so it could never simulate a drawn core.

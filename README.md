@@ -5,14 +5,16 @@ sensor interface. It gives 1.2 V or 1.8 V from a 2.7 to 3.6 V buck rail at -40 t
 external 1 uF capacitor with 10 to 200 mOhm ESR, and rejects the buck's 1 MHz ripple by at least
 40 dB.
 
-The core is a PMOS regulator with series feedback. A folded-cascode OTA, whose mirror is tied to VIN,
-drives a PMOS source follower and the gate of an sg13_hv PMOS pass array, so the pass gate follows the
-supply. A 1:1000 sense device among the pass fingers carries a copy of the load current through
+The core is a PMOS regulator with series feedback. A folded-cascode OTA, whose self-biased cascode
+mirror is tied to VIN, drives a PMOS source follower and the gate of an sg13_hv PMOS pass array, so
+the pass gate follows the supply. A 1:1000 sense device among the pass fingers carries a copy of the load current through
 R_S = 5 kOhm. The sense voltage passes a 32 kHz high-pass and the transconductor G_I, which injects
 current into the OTA output. This current loop raises the pass device's impedance to the supply at mid
 frequency, where the voltage loop has run out of gain. An rhigh divider with two 32-tap ladders sets
-the range and a 5-bit trim of ±5%, switched through level shifters on a clamped rail VCL. A StrongARM
-comparator on VCL compares VOUT with a trim target, and a SystemVerilog SAR sets the code.
+the range and a 5-bit trim of ±5%, switched through level shifters. The six select shifters run from
+VSEL, a rail filtered from the clamped rail VCL, because their outputs drive the tap-tree gates and
+would otherwise couple VCL's ripple into VFB. A StrongARM comparator on VCL compares VOUT with a trim
+target, and a SystemVerilog SAR sets the code.
 
 ```
  VIN ─┬───────────┬─────────────┬──────────────────────┐

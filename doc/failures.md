@@ -193,3 +193,17 @@ simulations at the corner named, run with `signoff sim`.
   high-pass corner. The next attempt is an integrating limiter with its capacitor on an inner node,
   crossing near 100 kHz below the E pole, working against the OTA's known 10 uA pull-down once the
   tail is steered away. The short rows stay on signoff/pending.
+
+## Whole-regulator runs on the extracted core
+
+- Seen: with ldo_core listed as a drawn cell in signoff/mast_quiet.toml, the first whole `signoff run`
+  had spent 17 minutes on 8 cores before its trim runs started, each trim sample fell back from the
+  operating point near regulation to the power-up from zero and ran past 7 minutes, and the load-step
+  operating points at slow and typical failed over to the transient fallback. The run was stopped.
+- Cause: Magic's extraction lists the pass array finger by finger, 1,000 devices of 11 um where the
+  schematic has 20 devices of 50 fingers, along with 515 wiring capacitors, so every transient
+  evaluates fifty times more pass devices.
+- Fix: none yet. signoff/mast_quiet.toml keeps the core's schematic with its estimated wire loads, and
+  the drawn core is judged in signoff/ldo_core.toml, whose PSR row on the extracted core is met.
+  Merging parallel fingers into the project's own extracted netlist, which keeps Magic's
+  capacitances, is the next attempt, and the layout row stays on signoff/pending until then.
