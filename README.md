@@ -57,45 +57,58 @@ taken to VIN and VOUT is pulled to VSS.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads and the
-kit's junction areas). Nothing is drawn or extracted yet, so no figure comes from a layout, and the
-Python model is not built. The run is the whole sign-off, `signoff run signoff/mast_quiet.toml`, as
-.ci/run calls it on a clean clone, and "worst" is the worst corner and condition of each row. The
-corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). The trim
-row is 30 mismatch samples a range at typical.
+The core is drawn and extracted, and signoff/ldo_core.toml judges the specification's main figure on
+the extracted core. Every other row still simulates the core's schematic with its estimated wire
+loads, because the extracted pass array is 1,000 single-finger devices and made the whole-regulator
+transients too slow for CI (see the failure notes). The Source column says which one a figure comes
+from. No figure comes from the Python model, which is not built. The corners are typical (tt, 3.0 V,
+27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), and "worst" is the worst corner and
+condition of each row.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| PSR at 1 MHz, 20 mA, 1.8 V | ≥ 40 dB | 47.8 dB | slow | met, schematic |
-| PSR at 10 kHz, same bench | ≥ 55 dB | 58.6 dB | slow | met, schematic |
-| PSR at 1 MHz, stretch | ≥ 50 dB | 50.8 dB | typical | met, schematic |
-| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.5 deg | fast, 20 mA, 1.8 V, 10 mOhm | met, schematic |
-| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 63.2 deg | fast, 20 mA, 1.8 V, 200 mOhm | met, schematic |
-| V-loop phase margin, 0.3 to 3 mA (own row) | ≥ 45 deg | 61.6 deg | slow, 1 mA, 1.2 V | met, schematic |
-| I-loop phase margin, 0.3 to 3 mA (own row) | ≥ 45 deg | 110.7 deg | slow, 3 mA, 1.8 V | met, schematic |
-| current-limit loop phase margin (own row) | ≥ 45 deg | 79.5 deg | fast, 1.8 V | met, schematic |
-| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 39.7 mV | fast, 10 mOhm | met, schematic |
-| dropout at 20 mA | ≤ 300 mV | 261 mV | slow, -40 C | met, schematic |
-| error after trim, 30 samples a range | ±1.5% | -0.42% | typical, 1.2 V | met, schematic |
-| error before trim, same samples | printed | -4.17% to +2.86% | typical | stretch |
-| quiescent current, no load | ≤ 120 uA | 102.1 uA | typical | met, schematic |
-| error with no load at 125 C | ±1.5% | +0.96% | fast, 1.2 V | met, schematic |
-| whole circuit, error after step and trim, typical | ±1.5% | +0.09% | typical | met, schematic |
-| whole circuit, every corner | ±1.5% | -0.19% | fast | met, schematic |
-| SAR asserts DONE in the system run (own row) | 1 | 1 | every corner | met, schematic |
-| settling to 1% after the range step | printed | 9.8 us | fast | stretch |
-| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.230 V | slow, input first | met, schematic |
-| largest gate voltage at 3.6 V (own row) | ≤ 3.3 V | 3.04 V | fast, 125 C, no load | met, schematic |
-| VOUT with IBIAS missing, 3.6 V, 125 C (own row) | ≤ 0.12 V | 0.6 mV | fast | met, schematic |
-| model against transistors, PSR at 1 MHz | ±3 dB | none | | not built, pending |
-| SAR bench, reset test, OpenROAD flow | | none | | not built, pending |
+Figures marked CI come from `signoff run` in a clean clone of commit d0e7e67 (.ci/run with an empty
+HOME), except the trim figure, which comes from the same run on commit 63e361b, whose trim bench and
+circuits are the same. The other figures come from `signoff sim signoff/mast_quiet.toml BENCH` of
+their own bench at the corners named, on the same circuits. Those marked "earlier" come from the last
+landed CI run, on a design without the cascode mirror and the select rail, because no run of this
+design reached them yet.
 
-In the system run the SAR moved the output from +2.66% to +0.09% at typical (code 8), from +2.37% to
--0.19% at fast (code 8), and from -3.26% to -0.06% at slow (code 26), where VREF is 3% low.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| PSR at 1 MHz, extracted core (ldo_core.toml) | ≥ 40 dB | 42.8 dB | slow | extracted, CI | met |
+| PSR at 1 MHz, 20 mA, 1.8 V, 3.0 V in | ≥ 40 dB | 51.4 dB | slow | schematic | met |
+| PSR at 10 kHz, same bench | ≥ 55 dB | 61.2 dB | fast | schematic | met |
+| PSR at 1 MHz, stretch | ≥ 50 dB | 55.0 dB | typical | schematic | met |
+| PSR at 1 and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 51.4, 65.4 dB | slow, 2.7 V | schematic | met |
+| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -60.5 dB | slow, 2.7 V | schematic | unmet, pending |
+| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.5 deg | fast, 20 mA, 1.8 V | schematic, CI | met |
+| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.1 deg | fast, 20 mA, 1.8 V, 200 mOhm | schematic, CI | met |
+| V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 17.6, 17.1 dB | slow 1.2 V; fast 1.8 V | schematic, CI | met |
+| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 39.5 mV | fast, 10 mOhm | schematic, CI | met |
+| dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | schematic, CI | met |
+| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 389 mA | fast | schematic | unmet, pending |
+| short, steady input current (own row) | ≤ 66 mA | 165 mA | fast | schematic | unmet, pending |
+| return from the second DC solutions (own row) | ±1.5% | -0.56% | fast | schematic | met |
+| VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 1.2, 17.2, 106 us | slow, 1 us ramp | schematic | met |
+| error after trim, 30 samples a range | ±1.5% | -0.43% | typical | schematic, CI | met |
+| quiescent current, no load | ≤ 120 uA | 102.1 uA | typical | schematic | met |
+| error with no load at 125 C | ±1.5% | +0.95% | fast, 1.2 V | schematic | met |
+| whole circuit, error after step and trim | ±1.5% | +0.09% | typical | schematic | met |
+| whole circuit, every corner | ±1.5% | -0.19% | fast | schematic, earlier | met |
+| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.231 V | slow and fast | schematic | met |
+| largest gate voltage at 3.6 V (own row) | ≤ 3.3 V | 3.04 V | fast, 125 C | schematic, earlier | met |
+| model against transistors, PSR at 1 MHz | ±3 dB | none | | | not built, pending |
+| SAR bench, reset test, OpenROAD flow | | none | | | not built, pending |
 
-The plot shows the typical system run: power-up in the 1.2 V range, 20 mA at 60 us, the step to
-1.8 V at 100 us, and the SAR from 190 us. VREF is 3% high in this run, so code 16 is 2.7% high and
-the SAR ends at code 8.
+The core's layout is one row of the kit's PCells under a Metal4 channel, 2588 um by 142 um
+(0.367 mm²), with the pass array in the middle and the sense finger at its centre. The extracted
+capacitance is 147 fF on E (10 fF estimated), 1.70 pF on G, of which 106 fF goes to VSS (0.5 pF
+estimated), and 197 fF on SENSE (50 fF estimated), from `python3 layout/wire_caps.py`. The wiring
+costs 7 to 9 dB of PSR at 1 MHz against the schematic, mostly through the OTA's mirror nodes.
+
+![Layout of ldo_core](doc/ldo_core_layout.png)
+
+The plot shows the typical system run of the earlier design: power-up in the 1.2 V range, 20 mA at
+60 us, the step to 1.8 V at 100 us, and the SAR from 190 us.
 
 ![System run at the typical corner](doc/system_typical.png)
 
