@@ -90,7 +90,7 @@ design reached them yet.
 | return from the second DC solutions (own row) | ±1.5% | -0.56% | fast | schematic | met |
 | VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 1.2, 17.2, 106 us | slow, 1 us ramp | schematic | met |
 | error after trim, 30 samples a range | ±1.5% | -0.43% | typical | schematic, CI | met |
-| quiescent current, no load | ≤ 120 uA | 102.1 uA | typical | schematic | met |
+| quiescent current, no load | ≤ 120 uA | 51.0 uA, unsettled (see signoff/pending) | typical | schematic | met on an unsettled reading |
 | error with no load at 125 C | ±1.5% | +0.95% | fast, 1.2 V | schematic | met |
 | whole circuit, error after step and trim | ±1.5% | +0.09% | typical | schematic | met |
 | whole circuit, every corner | ±1.5% | -0.19% | fast | schematic, earlier | met |
