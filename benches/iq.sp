@@ -11,13 +11,28 @@ Iload vout 0 {iload}
 Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
+* Start at regulation, because with no load the output leaves a high start only through the
+* divider and the sink, and the follower stays off meanwhile.
+.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
+
 .option method=gear reltol=1e-4
 .control
-save v(vout) i(vsup) i(vbias)
+save v(vout) v(vtarget) i(vsup) i(vbias)
 tran 0.5u 400u
 meas tran supply avg i(vsup) from=300u to=400u
 meas tran bias avg i(vbias) from=300u to=400u
+meas tran vout_start find v(vout) at=300u
 meas tran vout_end find v(vout) at=400u
+
+* average only a regulated, settled output
+let start_err = 100 * (vout_start / v(vtarget)[0] - 1)
+let end_err = 100 * (vout_end / v(vtarget)[0] - 1)
+echo "iq: output error $&start_err % at 300 us, $&end_err % at 400 us"
+if abs(start_err) gt 1 or abs(end_err) gt 1
+  echo "iq: output not regulated while the current is averaged"
+  quit 1
+end
 let iq = -(supply + bias) * 1e6
 echo "iq_ua = $&iq"
 .endc

@@ -12,11 +12,11 @@ Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
 * hold VOUT at the other solution's level, then let go at 60 us
-* The bench's switch drives VOUT through 1 Ohm, so every node of the regulator settles around that state first.
+* The bench drives VOUT through 1 Ohm, so every node of the regulator settles around that state first.
+* Its conductance falls to zero over 1 us, because an abrupt switch stalled the timestep at the fast corner.
 Vforce force 0 {vstart}
-Vrelease sctl 0 PWL(0 1 60u 1 60.01u 0)
-Sforce force vout sctl 0 forcesw
-.model forcesw sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Vrelease gctl 0 PWL(0 1 60u 1 61u 0)
+Bforce force vout I = (v(force) - v(vout)) * v(gctl)
 
 .options method=gear abstol=1e-10
 .nodeset v(vout)={vstart} v(xboard.xdut.vfb)={0.6 * vstart / vrange} v(xboard.xdut.vcl)={vdd-0.1}

@@ -14,8 +14,9 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * Start near regulation, as in the psr bench.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1} v(xboard.xdut.vsel)={vdd-0.1}
-.nodeset v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+* VCL is set to its clamp level, and the select rail is left free, because set to VCL it kept typical's
+* operating point from converging.
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
 
 .control
 save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)

@@ -1,4 +1,4 @@
-"""kit_rules on the layouts of tests/cases/kit_rules (written by tests/cases/make_kit_rule_cases.py)."""
+"""kit_rules on the layouts that tests/cases/make_kit_rule_cases.py writes into tests/cases/kit_rules."""
 
 import importlib.util
 import os
@@ -58,6 +58,21 @@ EXPECTED = {
 }
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def layouts():
+    # write the cases afresh, because GDS files are never committed
+    print("writing the kit-rule layouts", file=sys.stderr)
+    for stale in CASES.glob("*.gds"):
+        stale.unlink()
+    result = subprocess.run(
+        [PYTHON, str(ROOT / "tests" / "cases" / "make_kit_rule_cases.py")],
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    assert result.returncode == 0, result.stderr
 
 
 def run(*args):

@@ -39,9 +39,13 @@ let vsel95 = 0.95 * vsel_final
 meas tran tcl when v(vcl)=vcl95 rise=1
 meas tran tm when v(xmonitor.vm)=vm95 rise=1
 meas tran tsel when v(vsel)=vsel95 rise=1
-let vcl_start_us = 1e6 * (tcl - ramp_end)
-let vm_start_us = 1e6 * (tm - ramp_end)
-let vsel_start_us = 1e6 * (tsel - ramp_end)
+* count a rail that got there during the ramp as 0, not as a lead
+let dcl = tcl - ramp_end
+let dm = tm - ramp_end
+let dsel = tsel - ramp_end
+let vcl_start_us = 0.5e6 * (dcl + abs(dcl))
+let vm_start_us = 0.5e6 * (dm + abs(dm))
+let vsel_start_us = 0.5e6 * (dsel + abs(dsel))
 echo "vcl_start_us = $&vcl_start_us"
 echo "monitor_rail_start_us = $&vm_start_us"
 echo "vsel_start_us = $&vsel_start_us"
