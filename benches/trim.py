@@ -28,14 +28,22 @@ POWER_UP = 60e-6
 FINE_STEP = 20e-9
 FINE_WINDOWS = [(0.0, RAMP + 2e-6), (LOGIC_ON, LOGIC_UP + 2e-6)]
 
-# code staircase: code 16, then every code from 0 up
-FIRST_STEP = 40e-6
-STEP = 20e-6
+# code steps: code 16 first, then each code that the SAR visits for 40 us
+# The operating point mostly comes from ngspice's transient fallback, and after a power-up VFB still
+# sits 2.5 mV below its settled level at 100 us, so code 16 is held longer and judged over a longer
+# window. An eight-code jump settles to 0.1 mV in 26 us.
+FIRST_STEP = 150e-6
+FIRST_STEP_AFTER_POWER_UP = 200e-6
+FIRST_SETTLE_WINDOW = 20e-6
+STEP = 40e-6
+STEPS = 8
+# Each code edge starts 1 us after the previous step's end, so the transient pauses between the two.
+GAP = 1e-6
 # Edges as fast as the logic's cells give them; 100 ns edges stalled the transient in the level shifters.
 EDGE = 1e-9
 SETTLE_WINDOW = 5e-6
 SETTLE_TOLERANCE = 0.1e-3
-CODES = [RESET_CODE] + list(range(32))
+REGULATION_TOLERANCE = 5e-3
 
 DECK = """* Trim search, {label}
 .include {header}
@@ -116,30 +124,36 @@ def reference_voltage(seed):
     return 0.6 * (1.0 + 0.03 * u)
 
 
-def staircase_ends(from_op):
-    """End time of each code's step in the staircase."""
-    ends, time = [], 0.0 if from_op else POWER_UP
-    for index in range(len(CODES)):
-        time += FIRST_STEP if index < 2 else STEP
-        ends.append(time)
-    return ends
-
-
 def ramp(level, on, up):
     return f"pwl(0 0 {on:g} 0 {up:g} {level:g})"
 
 
+def bit_level(code, bit, vlogic):
+    return vlogic if code >> bit & 1 else 0.0
+
+
+def step_ends(from_op):
+    """End time of each code step, where VOUT is read."""
+    first = FIRST_STEP if from_op else POWER_UP + FIRST_STEP_AFTER_POWER_UP
+    return [first + index * STEP for index in range(STEPS)]
+
+
+def trim_wave(codes, bit, vlogic, from_op):
+    """PWL of one trim input that holds codes[k] in step k, with its edges at fixed times."""
+    ends = step_ends(from_op)
+    levels = [bit_level(code, bit, vlogic) for code in codes]
+    points = [(0.0, levels[0])] if from_op else [(0.0, 0.0), (LOGIC_ON, 0.0), (LOGIC_UP, levels[0])]
+    for index in range(1, STEPS):
+        edge = ends[index - 1] + GAP
+        points += [(edge, levels[index - 1]), (edge + EDGE, levels[index])]
+    return " ".join(f"{time:.9g} {level:g}" for time, level in points)
+
+
 def trim_sources(vlogic, from_op):
-    """PWL sources that walk the trim inputs through CODES, after the logic rail if it ramps."""
-    ends = staircase_ends(from_op)
+    """Trim inputs held at code 16; the transient alters their later levels as the SAR decides."""
     lines = []
     for bit in range(5):
-        levels = [vlogic if code >> bit & 1 else 0.0 for code in CODES]
-        points = [f"0 {levels[0]:g}" if from_op else f"0 0 {LOGIC_ON:g} 0 {LOGIC_UP:g} {levels[0]:g}"]
-        for index in range(1, len(CODES)):
-            start = ends[index - 1]
-            points.append(f"{start:.9g} {levels[index - 1]:g} {start + EDGE:.9g} {levels[index]:g}")
-        lines.append(f"Vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"Vtrim{bit} trim{bit}_src 0 pwl({trim_wave([RESET_CODE] * STEPS, bit, vlogic, from_op)})")
         lines.append(f"Rtrim{bit} trim{bit}_src trim{bit} {SOURCE_RESISTANCE:g}")
     return "\n".join(lines)
 
@@ -153,7 +167,7 @@ def write_deck(path, from_op, vdd, vlogic, vref, vtarget, **fields):
         select = f"Vsel sel_src 0 dc {sel}"
         start = ("* start near regulation, with the comparator's latch reset\n"
                  f".nodeset v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
-                 f".nodeset v(xldo.vfb)=0.6 v(xldo.vcl)={vdd - 0.1:g} v(xldo.vsel)={vdd - 0.1:g} v(xldo.xcompare.q)=0 "
+                 f".nodeset v(xldo.vfb)={vref:.6f} v(xldo.vcl)={min(vdd - 0.05, 2.73):g} v(xldo.xcompare.q)=0 "
                  f"v(xldo.xcompare.qb)={vdd - 0.1:g}")
     else:
         supplies = (f"Vin vin_src 0 {ramp(vdd, 0, RAMP)}\nRin vin_src vin 50m\n"
@@ -207,23 +221,65 @@ class Comparator:
         return 0.5 * (low + high)
 
 
-def settled_outputs(spice, from_op):
-    """Run the staircase; return VOUT at the end of each code's step, failing where it has not settled."""
-    ends = staircase_ends(from_op)
-    spice.command("save vout")
-    spice.command(f"tran 0.1u {ends[-1]:.9g} 0 0.5u")
-    time = np.array(spice.vector("time"))
-    vout = np.array(spice.vector("vout"))
-    if time[-1] < ends[-1] * (1 - 1e-9):
-        raise SpiceError(f"transient stopped at {time[-1]:.4e} s")
-    outputs = {}
-    for index, end in enumerate(ends):
-        window = vout[(time >= end - SETTLE_WINDOW) & (time <= end)]
-        code = CODES[index]
+class Steps:
+    """One transient that holds each code the SAR asks for, pausing at the end of each step."""
+
+    def __init__(self, spice, vlogic, vref, from_op, max_step):
+        self.spice = spice
+        self.max_step = max_step
+        self.vlogic = vlogic
+        self.vref = vref
+        self.from_op = from_op
+        self.ends = step_ends(from_op)
+        self.codes = []
+        self.outputs = {}
+
+    def __getitem__(self, code):
+        if code not in self.outputs:
+            self.outputs[code] = self.settle(code)
+        return self.outputs[code]
+
+    def settle(self, code):
+        index = len(self.codes)
+        if index >= STEPS:
+            raise SpiceError(f"more than {STEPS} code steps")
+        self.codes.append(code)
+        end = self.ends[index]
+
+        # start at code 16, or set the next edge's level and resume
+        # The edges keep their times, so the transient's breakpoints still fall on them.
+        if index == 0:
+            if code != RESET_CODE:
+                raise SpiceError(f"the first step must be code {RESET_CODE}")
+            self.spice.command("save vout xldo.vfb")
+            self.spice.command("delete all")
+            self.spice.command(f"stop when time > {end:.9g}")
+            self.spice.command(f"tran 0.1u {self.ends[-1]:.9g} 0 {self.max_step:g}")
+        else:
+            codes = self.codes + [code] * (STEPS - len(self.codes))
+            for bit in range(5):
+                self.spice.command(f"alter @vtrim{bit}[pwl] = [ {trim_wave(codes, bit, self.vlogic, self.from_op)} ]")
+            self.spice.command("delete all")
+            self.spice.command(f"stop when time > {end:.9g}")
+            self.spice.command("resume")
+
+        # read the step's end and check that it has settled and regulates
+        time = np.array(self.spice.vector("time"))
+        vout = np.array(self.spice.vector("vout"))
+        vfb = np.array(self.spice.vector("xldo.vfb"))
+        if time[-1] < end:
+            raise SpiceError(f"code {code}: transient stopped at {time[-1]:.4e} s")
+        span = FIRST_SETTLE_WINDOW if index == 0 else SETTLE_WINDOW
+        window = vout[(time >= end - span) & (time <= end)]
         if len(window) < 2 or window.max() - window.min() > SETTLE_TOLERANCE:
             raise SpiceError(f"code {code} did not settle to {SETTLE_TOLERANCE * 1e3:g} mV")
-        outputs.setdefault(code, float(np.interp(end, time, vout)))
-    return outputs
+        output = float(np.interp(end, time, vout))
+        feedback = float(np.interp(end, time, vfb))
+        if abs(feedback - self.vref) > REGULATION_TOLERANCE:
+            raise SpiceError(f"code {code}: VFB {feedback:.4f} V against VREF {self.vref:.4f} V, not regulating")
+        print(f"trim: code {code:2d} settled at {output:.5f} V, VFB {1e3 * (feedback - self.vref):+.2f} mV "
+              f"from VREF", flush=True)
+        return output
 
 
 def main():
@@ -270,33 +326,32 @@ def main():
         print(f"trim: comparator flips {offset * 1e3:+.3f} mV above the target", flush=True)
         spice.command("remcirc")
 
-        # settle the regulator at every code, powering it up where the operating point fails
-        for from_op, path in decks:
+        # step the SAR on settled outputs, powering up from zero where the operating point fails
+        # A power-up that stalls is tried once more with shorter steps.
+        attempts = [(True, decks[0][1], 0.5e-6), (False, decks[1][1], 0.5e-6), (False, decks[1][1], 0.2e-6)]
+        for number, (from_op, path, max_step) in enumerate(attempts):
             spice.command(f"source {path}")
+            steps = Steps(spice, vlogic, vref, from_op, max_step)
             try:
-                outputs = settled_outputs(spice, from_op)
+                vout_before = steps[RESET_CODE]
+                trim_code, tried = search(lambda code: steps[code] - vtarget > offset)
+                vout_after = steps[trim_code]
                 break
             except SpiceError as error:
-                if not from_op or "operating point" not in str(error):
+                if number == len(attempts) - 1:
                     raise
-                print("trim: no operating point near regulation, powering up from zero instead", flush=True)
+                following = attempts[number + 1]
+                print(f"trim: {quiet(error)}, next a power-up from zero with {following[2] * 1e6:g} us steps",
+                      flush=True)
                 spice.command("remcirc")
     except SpiceError as error:
         print(f"trim: simulation failed, {quiet(error)}", flush=True)
         return 1
     finally:
         spice.close()
-    vout_before = outputs[RESET_CODE]
-    print(f"trim: code 16 gives {vout_before:.5f} V", flush=True)
-
-    # step the SAR on the settled outputs
-    def above(code):
-        return outputs[code] - vtarget > offset
-
-    trim_code, tried = search(above)
     for code in tried:
-        print(f"trim: code {code:2d} gives {outputs[code]:.5f} V, {'above' if above(code) else 'below'}", flush=True)
-    vout_after = outputs[trim_code]
+        state = "above" if steps[code] - vtarget > offset else "below"
+        print(f"trim: code {code:2d} gives {steps[code]:.5f} V, {state}", flush=True)
 
     # report
     print(f"err_before_pct = {100 * (vout_before - vtarget) / vtarget:.4f}")

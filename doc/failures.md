@@ -108,6 +108,7 @@ simulations at the corner named, run with `signoff sim`.
   comparator with its clamp and clock shifter in a deck of their own, with the same seed. Stopping and
   resuming one transient at each new code was tried first and stalled at the resume, and trim edges of
   100 ns stalled in the level shifters, so the staircase uses edges of 1 ns, as the logic's cells give.
+  (The staircase was later replaced; see 'Trim bench walking every code'.)
 
 ## Load step's operating point at the slow corner
 
@@ -177,6 +178,25 @@ simulations at the corner named, run with `signoff sim`.
   shifters behind their RC rail it needs more than 5 us to settle within 0.1 mV.
 - Fix: none. The step stays 20 us, and the trim bench's CPU time stays as it was (about 2.5 minutes
   a sample on a loaded machine). The same run with 20 us met trim_error at -0.23% to -0.18%.
+
+## Trim bench walking every code
+
+- Seen: the trim bench took about half of CI's CPU time (60 runs of about 120 s, each walking all 33
+  codes). In a power-up sample of `signoff sim signoff/mast_quiet.toml trim --corner typical
+  --samples 2`, code 16 read 1.18024 V at 100 us, while the same deck run on to 300 us settled at
+  1.18516 V. VFB was still 2.5 mV below its settled level at 100 us, yet it drifted by less than
+  0.1 mV in the last 5 us, so the settling check passed it. Jumps of several codes at a time, altered
+  into DC sources while the transient paused, stalled at the resume ("timestep too small").
+- Cause: the slow tail after a power-up is longer than the 40 us step and slower than the 5 us window
+  can see. An altered DC source puts a step between two time points, with no breakpoint on it.
+- Fix: the bench now runs one transient and pauses it at the end of each code step. At each pause the
+  later levels of the trim sources' PWL waveforms are rewritten, and their edge times stay where the
+  deck put them, so each edge is still a breakpoint. Only the codes that the SAR visits are simulated
+  (code 16, then four or five more, 40 us each). Code 16 is held 150 us from the operating point, or
+  200 us after a power-up, and judged over a 20 us window, and every step must also end with VFB
+  within 5 mV of VREF. A power-up that stalls is tried once more with 0.2 us steps. The same four-run
+  command met trim_error at -0.23% to +0.03%, with runs of about 40 s from an operating point and
+  100 s after a power-up (schematic, typical).
 
 ## Current limit in a short
 
