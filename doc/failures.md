@@ -227,3 +227,39 @@ simulations at the corner named, run with `signoff sim`.
   the drawn core is judged in signoff/ldo_core.toml, whose PSR row on the extracted core is met.
   Merging parallel fingers into the project's own extracted netlist, which keeps Magic's
   capacitances, is the next attempt, and the layout row stays on signoff/pending until then.
+
+## Start-up times read as negative
+
+- Seen: in CI, vclamp_startup read -163 us and monitor_rail_startup -87 us for the 1 ms ramp.
+- Cause: with a slow ramp, each rail reaches 95% of its level before VIN reaches its own, so the time
+  after the ramp's end came out negative.
+- Fix: a rail that is there before the ramp ends counts as 0 us. `signoff sim signoff/mast_quiet.toml
+  startup --corner typical,slow,fast --at tramp=1e-6,1e-3` then gave 1.22 us, 17.2 us and 106 us as
+  the largest VCL, monitor-rail and select-rail times (schematic, slow, 1 us ramp).
+
+## Release from the second state stalled at the fast corner
+
+- Seen: in CI, second_state at fast with VOUT held at 1.855 V stopped at 60.0006 us with "timestep
+  too small" on the forcing source's branch.
+- Cause: the bench's switch opened within 10 ns, a step in the current that it carried.
+- Fix: the forcing conductance now falls to zero over 1 us. All six runs of `signoff sim
+  signoff/mast_quiet.toml second_state --corner typical,slow,fast --at vstart=1.855,2.18` returned,
+  with errors from -0.56% (fast) to -0.21% (slow) on the schematic.
+
+## Coupling bench's operating point at typical
+
+- Seen: in CI, vfb_coupling at typical gave no value ("Transient op failed").
+- Cause: its node set still put VCL and the select rail at VIN - 0.1 V, above the clamp level.
+- Fix: the same node set as the psr bench (VCL at its clamp level, the select rail left free). All
+  runs then converged, and the rows are still missed (see signoff/pending).
+
+## Quiescent current averaged on a falling output
+
+- Seen: `signoff sim signoff/mast_quiet.toml iq --corner typical` read 51.0 uA with the operating
+  point 3.9% high (1.870 V) and VOUT still at 1.819 V at 400 us, so the follower was off while the
+  current was averaged.
+- Cause: the bench had no node set, and with no load only the divider and the sink discharge the
+  1 uF capacitor from a high start.
+- Fix: the bench starts near regulation with the psr bench's node set, and fails unless VOUT is
+  within 1% of the target at both ends of the averaging window. The same command then gave
+  102.1 uA with VOUT at 1.8065 V (schematic).
