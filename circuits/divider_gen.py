@@ -76,6 +76,14 @@ def main():
     out += ["", "* range select",
             f"XMS18 L18 S18 VFB VSS {SWITCH} ; VFB sees about 100 fF at 1 MHz, mostly the string's own capacitance through the tap",
             f"XMS12 L12 S18B VFB VSS {SWITCH}",
+            "",
+            "* capacitive divider at the string's ratio",
+            "* It holds VFB at the range's fraction of VOUT at 1 MHz, where the OTA's input capacitance",
+            "* would otherwise couple VIN into VFB through the string's 130 kOhm.",
+            "XCTOP VFB VOUT cap_cmim w=81.6u l=81.6u ; 10 pF, one third of 30 pF on the 1.8 V range",
+            "XCBOT VFB VSS cap_cmim w=115.5u l=115.5u ; 20 pF",
+            "XCTOP12 CX VOUT cap_cmim w=81.6u l=81.6u ; 10 pF more, for one half on the 1.2 V range",
+            "XMC12 CX S18B VFB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; a few kOhm, far below 10 pF at 1 MHz",
             "", ".ends divider"]
     print("\n".join(out))
 

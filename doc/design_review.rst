@@ -174,12 +174,13 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - The six select shifters run from VSEL, a rail of their own behind two sections of 1 MOhm rhigh
        and 10 pF cmim from VCL, with a long diode from VCL that lets VSEL follow at power-up. The
        clock shifter and the comparator stay on VCL. PSR at slow and 2.7 V is now 54.8 dB at 1 MHz and
-       63.0 dB at 10 kHz. VFB still carries -60.5 to -65.2 dB of the input at 1 MHz, against the
-       revised budget of -80 dB, through the OTA input pair's gate capacitance. That path is not fixed
-       yet.
+       63.0 dB at 10 kHz. VFB then still carried -60.5 to -65.2 dB of the input at 1 MHz through
+       the OTA input pair's gate capacitance (with the OTA's input buffered by an ideal source, the
+       same slow run read -80.8 dB). A capacitive divider at the string's ratio (10 pF over 20 pF,
+       with 10 pF more switched in on the 1.2 V range) now holds VFB to -91.1 dB at worst (fast),
+       and PSR at slow and 2.7 V reads 53.6 dB at 1 MHz.
      - The project's rows psr_1mhz_own_supply and psr_10khz_own_supply (``psr`` at each corner's own
-       input), and vfb_coupling and vfb_coupling_3v0 (``vfb_coupling``), the last two listed on
-       signoff/pending with their figures.
+       input), and vfb_coupling and vfb_coupling_3v0 (``vfb_coupling``).
    * - 2
      - A 0.2 Ohm short from 10 mA draws about 670 mA for 20 us and then 145 to 167 mA, because the
        limiter only steers the OTA's tail, behind a 2.7 kHz low-pass.

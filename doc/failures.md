@@ -263,3 +263,17 @@ simulations at the corner named, run with `signoff sim`.
 - Fix: the bench starts near regulation with the psr bench's node set, and fails unless VOUT is
   within 1% of the target at both ends of the averaging window. The same command then gave
   102.1 uA with VOUT at 1.8065 V (schematic).
+
+## Supply coupling into VFB through the OTA's input
+
+- Seen: `signoff sim signoff/mast_quiet.toml vfb_coupling --corner typical,slow,fast` read -60.5 dB
+  (slow, 2.7 V) to -65.2 dB (fast) against the -80 dB budget, after the select filter had removed the
+  tap tree's share.
+- Cause: copies of the slow run with one change each (runs not kept) placed the path. With the OTA's
+  VFB input driven through an ideal buffer the coupling fell to -80.8 dB, and with the output sink's
+  input buffered it stayed at -61.0 dB. The OTA input pair's gate capacitance couples VIN's ripple
+  into VFB, whose source impedance is the string's 130 kOhm.
+- Fix: a capacitive divider at the string's ratio, 10 pF from VFB to VOUT and 20 pF from VFB to VSS,
+  with 10 pF more to VOUT switched in on the 1.2 V range. The same command then read -93.0 dB to
+  -91.1 dB, and `psr`, `loop` and `load_step` at every corner still met their rows (V-loop margin
+  61.9 degrees at worst, PSR at 1 MHz 53.5 dB at slow), all on the schematic.
