@@ -79,11 +79,12 @@ def main():
             "",
             "* capacitive divider at the string's ratio",
             "* It holds VFB at the range's fraction of VOUT at 1 MHz, where the OTA's input capacitance",
-            "* would otherwise couple VIN into VFB through the string's 130 kOhm.",
-            "XCTOP VFB VOUT cap_cmim w=81.6u l=81.6u ; 10 pF, one third of 30 pF on the 1.8 V range",
-            "XCBOT VFB VSS cap_cmim w=115.5u l=115.5u ; 20 pF",
-            "XCTOP12 CX VOUT cap_cmim w=81.6u l=81.6u ; 10 pF more, for one half on the 1.2 V range",
-            "XMC12 CX S18B VFB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; a few kOhm, far below 10 pF at 1 MHz",
+            "* would otherwise couple VIN into VFB through the string's 130 kOhm. Larger capacitors slow",
+            "* each trim step, because a new tap must recharge them through the string.",
+            "XCTOP VFB VOUT cap_cmim w=57.7u l=57.7u ; 5 pF, one third of 15 pF on the 1.8 V range",
+            "XCBOT VFB VSS cap_cmim w=81.6u l=81.6u ; 10 pF",
+            "XCTOP12 CX VOUT cap_cmim w=57.7u l=57.7u ; 5 pF more, for one half on the 1.2 V range",
+            "XMC12 CX S18B VFB VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; a few kOhm, far below 5 pF at 1 MHz",
             "", ".ends divider"]
     print("\n".join(out))
 

@@ -176,9 +176,10 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
        clock shifter and the comparator stay on VCL. PSR at slow and 2.7 V is now 54.8 dB at 1 MHz and
        63.0 dB at 10 kHz. VFB then still carried -60.5 to -65.2 dB of the input at 1 MHz through
        the OTA input pair's gate capacitance (with the OTA's input buffered by an ideal source, the
-       same slow run read -80.8 dB). A capacitive divider at the string's ratio (10 pF over 20 pF,
-       with 10 pF more switched in on the 1.2 V range) now holds VFB to -91.1 dB at worst (fast),
-       and PSR at slow and 2.7 V reads 53.6 dB at 1 MHz.
+       same slow run read -80.8 dB). A capacitive divider at the string's ratio (5 pF over 10 pF,
+       with 5 pF more switched in on the 1.2 V range) now holds VFB to -85.1 dB at worst (fast).
+       Twice those capacitors gave -91.1 dB, but a trim step then took 44 us to settle within
+       0.1 mV, where the SAR leaves 10 us.
      - The project's rows psr_1mhz_own_supply and psr_10khz_own_supply (``psr`` at each corner's own
        input), and vfb_coupling and vfb_coupling_3v0 (``vfb_coupling``).
    * - 2

@@ -79,7 +79,7 @@ design reached them yet.
 | PSR at 10 kHz, same bench | ≥ 55 dB | 61.2 dB | fast | schematic | met |
 | PSR at 1 MHz, stretch | ≥ 50 dB | 55.0 dB | typical | schematic | met |
 | PSR at 1 and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 51.4, 65.4 dB | slow, 2.7 V | schematic | met |
-| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -91.1 dB | fast, 3.6 V | schematic | met |
+| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -85.1 dB | fast, 3.6 V | schematic | met |
 | V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.5 deg | fast, 20 mA, 1.8 V | schematic, CI | met |
 | I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.1 deg | fast, 20 mA, 1.8 V, 200 mOhm | schematic, CI | met |
 | V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 17.6, 17.1 dB | slow 1.2 V; fast 1.8 V | schematic, CI | met |

@@ -273,7 +273,9 @@ simulations at the corner named, run with `signoff sim`.
   VFB input driven through an ideal buffer the coupling fell to -80.8 dB, and with the output sink's
   input buffered it stayed at -61.0 dB. The OTA input pair's gate capacitance couples VIN's ripple
   into VFB, whose source impedance is the string's 130 kOhm.
-- Fix: a capacitive divider at the string's ratio, 10 pF from VFB to VOUT and 20 pF from VFB to VSS,
-  with 10 pF more to VOUT switched in on the 1.2 V range. The same command then read -93.0 dB to
-  -91.1 dB, and `psr`, `loop` and `load_step` at every corner still met their rows (V-loop margin
-  61.9 degrees at worst, PSR at 1 MHz 53.5 dB at slow), all on the schematic.
+- Fix: a capacitive divider at the string's ratio, 5 pF from VFB to VOUT and 10 pF from VFB to VSS,
+  with 5 pF more to VOUT switched in on the 1.2 V range. The same command then read -87.0 dB to
+  -85.1 dB (fast) on the schematic. Twice those capacitors read -93.0 dB to -91.1 dB, and `psr`,
+  `loop` and `load_step` at every corner still met their rows with them, but an eight-code trim step
+  on the 1.2 V range then settled within 0.1 mV only after 44 us (26 us without the divider), because
+  a new tap must recharge the capacitors through the string, and the SAR leaves a code 10 us.
