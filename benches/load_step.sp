@@ -2,7 +2,6 @@
 .param iload=0.02 esr=0.01 vrange=1.8
 .param ilow=0.1m tstep=20u tramp=1u
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc {vdd}
@@ -15,17 +14,18 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * Gear with a tighter current tolerance, because reltol=1e-4 stalls at the ramp corner.
 .options method=gear abstol=1e-10
 * The feedback node and the clamped rail are set too, since without them the slow corner failed
-* its operating point at 200 mOhm ESR.
+* its operating point at 200 mOhm ESR. VCL is set to its clamp level and the select rail left free,
+* as in the psr bench.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1}
-.nodeset v(xboard.xdut.vsel)={vdd-0.1} v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
 
 .control
 save v(vout) v(vtarget)
 tran 5n 80u 0 20n
 meas tran vpre avg v(vout) from=15u to=20u
 meas tran vmin min v(vout) from=20u to=80u
-let regulated = abs(vpre / v(vtarget)[0] - 1) lt 0.05
+* A second operating point sits 3% high, so the check is 2%.
+let regulated = abs(vpre / v(vtarget)[0] - 1) lt 0.02
 let tend = time[length(time) - 1]
 if tend < 79.9u
   echo "load_step: transient stopped at $&tend s"
