@@ -12,7 +12,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all rtl venv test signoff typical clean
 
-all: venv rtl layout
+all: venv rtl layout extracted
 
 # Python environment from the pinned requirements
 venv: $(VENV)/.installed
@@ -58,6 +58,17 @@ build/gds/ldo_core.gds: layout/ldo_core.py circuits/ldo_core.sp circuits/ota.sp 
 build/schematic/ldo_core.sp: layout/core_netlist.py circuits/ldo_core.sp circuits/ota.sp \
 		circuits/follower.sp circuits/pass_array.sp circuits/iloop_gi.sp
 	python3 layout/core_netlist.py
+
+# extracted core with its parallel fingers merged, which the whole-regulator benches simulate
+.PHONY: extracted
+
+extracted: build/extracted/ldo_core_merged.spice
+
+build/extracted/ldo_core.spice: build/gds/ldo_core.gds build/schematic/ldo_core.sp signoff/ldo_core.toml
+	signoff extract signoff/ldo_core.toml ldo_core
+
+build/extracted/ldo_core_merged.spice: layout/merge_fingers.py build/extracted/ldo_core.spice
+	python3 layout/merge_fingers.py
 
 # block benches at the crossings of the specification's ranges, outside CI
 # The core's benches run at one condition, 20 mA in the 1.8 V range with 10 mOhm ESR.

@@ -2,6 +2,10 @@
 .param iload=0.02 esr=0.01 vrange=1.8
 .param vselect={min(vdd - 0.15, 3.0)} range_high={vrange > 1.5 ? 1 : 0}
 .param lbreak=1e12 cbreak=1e6
+.include $ROOT/circuits/ota.sp
+.include $ROOT/circuits/follower.sp
+.include $ROOT/circuits/pass_array.sp
+.include $ROOT/circuits/iloop_gi.sp
 
 * supplies and references
 Vsup vsrc 0 {vdd}

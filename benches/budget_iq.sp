@@ -1,7 +1,10 @@
 * Idle current by branch
 .param vrange=1.8 esr=0.01
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
+.include $ROOT/circuits/ota.sp
+.include $ROOT/circuits/follower.sp
+.include $ROOT/circuits/pass_array.sp
+.include $ROOT/circuits/iloop_gi.sp
 .include $ROOT/benches/lib/board.sp
 
 * reference regulator, wired as in the iq bench

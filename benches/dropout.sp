@@ -1,7 +1,6 @@
 * Dropout at 20 mA, output 2% low
 .param iload=0.02 esr=0.01 vrange=1.8
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc 3.0

@@ -1,7 +1,6 @@
 * Quiescent current, no load, comparator stopped
 .param iload=0 vrange=1.8 esr=0.01
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 {vdd}
@@ -15,6 +14,8 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * divider and the sink, and the follower stays off meanwhile.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
 .nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
+* the limiter integrator at rest, so a transient operating point does not start it in limit
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .option method=gear reltol=1e-4
 .control

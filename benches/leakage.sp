@@ -1,7 +1,6 @@
 * Output error with no load, pass-array leakage
 .param iload=0 vrange=1.8 esr=0.01
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 {vdd}

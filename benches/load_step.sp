@@ -1,6 +1,6 @@
 * Load step from 0.1 mA in 1 us
 .param iload=0.02 esr=0.01 vrange=1.8
-.param ilow=0.1m tstep=20u tramp=1u
+.param ilow=0.1m tstep=100u tramp=1u
 .include $ROOT/circuits/ldo_top.sp
 .include $ROOT/benches/lib/board.sp
 
@@ -18,16 +18,26 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * as in the psr bench.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
 .nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
+* the limiter integrator at rest, so a transient operating point does not start it in limit
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .control
 save v(vout) v(vtarget)
-tran 5n 80u 0 20n
-meas tran vpre avg v(vout) from=15u to=20u
-meas tran vmin min v(vout) from=20u to=80u
+
+* start the transient from gmin stepping where the first operating point misses regulation
+* The step comes at 100 us, so that an output started by the transient fallback has settled first.
+op
+if abs(v(vout) / v(vtarget) - 1) gt 0.02
+  echo "load_step: operating point missed, the transient starts from gmin stepping"
+  option noopiter
+end
+tran 5n 160u 0 20n
+meas tran vpre avg v(vout) from=95u to=100u
+meas tran vmin min v(vout) from=100u to=160u
 * A second operating point sits 3% high, so the check is 2%.
 let regulated = abs(vpre / v(vtarget)[0] - 1) lt 0.02
 let tend = time[length(time) - 1]
-if tend < 79.9u
+if tend < 159.9u
   echo "load_step: transient stopped at $&tend s"
   let regulated = 0
 end

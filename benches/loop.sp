@@ -1,9 +1,9 @@
 * Loop gains of the regulator
-.include $ROOT/circuits/ldo_core.sp
 .param iload=0.02 esr=0.01 vrange=1.8
 .param vselect={min(vdd - 0.15, 3.0)} range_high={vrange > 1.5 ? 1 : 0}
 .param lbreak=1e12 cbreak=1e6
-.param rover={vrange/0.08} limload=0
+.param limload=0 lshort=0
+.param rover={lshort > 0.5 ? 0.2 : vrange/0.08}
 
 * supplies and references
 Vsup vsrc 0 {vdd}
@@ -55,9 +55,13 @@ CBR gref cr {cbreak}
 RCR cr 0 1e12
 
 * The limiter compares SENSE with VOUT, so both of its inputs are broken.
-* Its reference input is held by a source set to the output's own DC level,
-* because an inductor in that path did not carry the threshold current at DC.
-Vinjl lin sense dc 0 ac 0
+* Each is held by a source set to its own DC level, because an inductor in the
+* reference path did not carry the threshold current at DC, and one beside a
+* 1 mOhm short made the AC solution jump at single frequencies.
+Vinjl lin ls dc 0 ac 0
+RBS sense ls 1m
+Vls lss 0 dc 0
+RCS lss ls 1e12
 RBL vout lref 1m
 Vlref lrs 0 dc 0
 RCL lrs lref 1e12
@@ -96,7 +100,7 @@ if op1.regerr < 0.05
   wrdata loop_i.txt ti
 end
 
-* limit loop, load set to draw 80 mA, run with limload=1
+* limit loop, load set to draw 80 mA, or a 0.2 Ohm short with lshort=1, run with limload=1
 if op1.dolimit > 0.5
   alter Vinji acmag = 0
   alter RCV = 1e12
@@ -109,14 +113,45 @@ if op1.dolimit > 0.5
   alter RSO = 1m
   op
   let voutdc = v(vout)
+  let sensedc = v(sense)
+  let limit_ma = v(ro) * 1e6
+  let limsense = v(sense) - v(vout)
+  print limit_ma
+  * Write no loop data unless the limiter holds the sense voltage near its threshold,
+  * so that a limit out of control fails the rows instead of passing as a loop that never crosses.
+  let limok = (limsense gt 0.25) * (limsense lt 0.35)
+  if op2.limok < 0.5
+    echo "loop: current limit not in control, sense voltage $&limsense V"
+  end
   alter Vlref dc = $&voutdc
+  alter Vls dc = $&sensedc
   alter RBL = 1e12
   alter RCL = 1m
   alter Vinjl acmag = 1
   op
   ac dec 40 10m 100meg
   let tl = -(v(sense)-v(vout))/v(lin)
-  wrdata loop_limit.txt tl
+  if op2.limok > 0.5
+    wrdata loop_limit.txt tl
+  end
+
+  * I loop alone at the limit's operating point, where g_mP is about 1.85 times that at 20 mA,
+  * with the limit and V loops opened in AC
+  alter Vinjl acmag = 0
+  alter RBS = 1e12
+  alter RCS = 1m
+  alter RBV = 1e12
+  alter RCV = 1m
+  alter RBI = 1e12
+  alter RCI = 1m
+  alter RBR = 1e12
+  alter RCR = 1m
+  alter Vinji acmag = 1
+  ac dec 40 10m 100meg
+  let til = -(v(hp)-v(vout))/v(gin)
+  if op2.limok > 0.5
+    wrdata loop_ilimit.txt til
+  end
 end
 
 .endc

@@ -1,7 +1,6 @@
 * Output with the bias current missing, no load
 .param iload=0 vrange=1.2 esr=0.01
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 {vdd}

@@ -3,7 +3,6 @@
 .param t_vin = {vlogic_first > 0.5 ? 150u : 10u}
 .param t_logic = {vlogic_first > 0.5 ? 10u : 150u}
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 * input, reference and bias rise together

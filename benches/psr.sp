@@ -1,7 +1,6 @@
 * Supply rejection
 .param iload=0.02 esr=0.01 vrange=1.8
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc {vdd} ac 1
@@ -16,19 +15,28 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * since the slow corner failed its operating point without them.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
 .nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
+* the limiter integrator at rest, so a transient operating point does not start it in limit
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .control
 op
 * A second operating point sits 3% high, where the output sink trips, so the check is 2%.
 let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+
+* retry from gmin stepping
+* On the extracted core, slow at 3.0 V fell back to a transient operating point with VOUT at 0.55 V.
+if regulated eq 0
+  echo "psr: operating point missed, retrying from gmin stepping"
+  option noopiter
+  op
+  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+end
+if regulated eq 0
+  echo "psr: output not regulated at the operating point"
+  quit 1
+end
 ac dec 40 10 100meg
 let h = v(vout) / v(xboard.vin)
-
-* data for the post script only when the output regulates
-if op1.regulated
-  wrdata psr.txt h
-else
-  echo "psr: output not regulated at the operating point"
-end
+wrdata psr.txt h
 .endc
 .end

@@ -1,7 +1,6 @@
 * Return from the second DC solutions of the 1.8 V range
 .param iload=0.02 esr=0.01 vrange=1.8 vstart=1.855
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc {vdd}
@@ -21,6 +20,7 @@ Bforce force vout I = (v(force) - v(vout)) * v(gctl)
 .options method=gear abstol=1e-10
 .nodeset v(vout)={vstart} v(xboard.xdut.vfb)={0.6 * vstart / vrange} v(xboard.xdut.vcl)={vdd-0.1}
 .nodeset v(xboard.xdut.vsel)={vdd-0.1} v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .control
 save v(vout) v(vtarget)

@@ -2,7 +2,6 @@
 .param iload=0.01 esr=0.01 vrange=1.8
 .param rshort=0.2
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc {vdd}
@@ -22,6 +21,10 @@ Rshort nshort 0 {rshort}
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
 .nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1}
 .nodeset v(xboard.xdut.vsel)={vdd-0.1} v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+
+* Start the limiter's integrator at rest, because a transient operating point
+* charges the output at the limit and can still be settling when the short closes.
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .control
 save v(vout) i(vsup)

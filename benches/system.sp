@@ -3,7 +3,6 @@
 .param tclk=20u
 .param vref_shift = {vdd < 2.85 ? -0.03 : 0.03}
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 * input first, with reference and bias

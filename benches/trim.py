@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -168,7 +169,7 @@ def write_deck(path, from_op, vdd, vlogic, vref, vtarget, **fields):
         start = ("* start near regulation, with the comparator's latch reset\n"
                  f".nodeset v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
                  f".nodeset v(xldo.vfb)={vref:.6f} v(xldo.vcl)={min(vdd - 0.05, 2.73):g} v(xldo.xcompare.q)=0 "
-                 f"v(xldo.xcompare.qb)={vdd - 0.1:g}")
+                 f"v(xldo.xcompare.qb)={vdd - 0.1:g} v(xldo.xcore.tsw)=0")
     else:
         supplies = (f"Vin vin_src 0 {ramp(vdd, 0, RAMP)}\nRin vin_src vin 50m\n"
                     f"Vlogic vlogic 0 {ramp(vlogic, LOGIC_ON, LOGIC_UP)}\n"
@@ -300,7 +301,10 @@ def main():
     esr = float(environment("ESR", "0.01"))
     if vtarget not in (1.2, 1.8):
         raise SystemExit(f"trim: no range {vtarget} V")
-    tops = [ROOT / name for name in args.top or ["circuits/ldo_top.sp", "circuits/ldo_core.sp"]]
+    # take the core from the listed cells, extracted or schematic as signoff gives it
+    if not re.search(r"(?im)^\.subckt\s+ldo_core\s", Path(netlist).read_text()):
+        raise SystemExit(f"trim: {netlist} holds no ldo_core; list it in the bench's cells")
+    tops = [ROOT / name for name in args.top or ["circuits/ldo_top.sp"]]
     for top in tops:
         if not top.is_file():
             raise SystemExit(f"trim: {top} is missing")

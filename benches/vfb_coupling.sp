@@ -1,7 +1,6 @@
 * Supply coupling into the feedback node
 .param iload=0.02 esr=0.01 vrange=1.8
 .include $ROOT/circuits/ldo_top.sp
-.include $ROOT/circuits/ldo_core.sp
 .include $ROOT/benches/lib/board.sp
 
 Vsup vsup 0 dc {vdd} ac 1
@@ -17,6 +16,8 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * VCL is set to its clamp level, and the select rail is left free, because set to VCL it kept typical's
 * operating point from converging.
 .nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
+* the limiter integrator at rest, so a transient operating point does not start it in limit
+.nodeset v(xboard.xdut.xcore.tsw)=0
 
 .control
 save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)

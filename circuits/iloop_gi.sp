@@ -1,6 +1,6 @@
 * Current loop transconductor and limiter
 
-.subckt iloop_gi VIN VSS VOUT SENSE HP GIN GREF LIN LREF INJE INJD TAIL TSW VBN VBP
+.subckt iloop_gi VIN VSS VOUT SENSE HP GIN GREF LIN LREF INJE INJD TAIL LIM VBN VBP
 
 * sense resistor and high-pass
 XRS SENSE VOUT VSS rppd w=2u l=38.5u ; R_S 5 kOhm, 0.1 V at 20 mA
@@ -20,35 +20,42 @@ XMG6 INJE GA VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMG7 GB GB VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 XMG8 INJD GB VIN VIN sg13_hv_pmos w=1u l=2u ng=1
 
-* low-passed sense voltage, a 2.7 kHz pole that dominates the limit loop
-XRLP LIN LINF VSS rhigh w=0.5u l=1015u ; 3 MOhm
-XCLP LINF LREF cap_cmim w=115u l=115u ; 20 pF to VOUT
+* limit threshold, VOUT + 0.30 V, which with the pairs' offset sets 59 mA
+XMX1 X VBP VIN VIN sg13_hv_pmos w=0.8u l=2u ng=1 ; 1.1 uA
+XRX X LREF VSS rppd w=0.5u l=529u ; 272 kOhm of rppd, which tracks R_S over temperature
 
-* limit thresholds, VOUT + 0.27 V and VOUT + 0.30 V
-XMX1 X2 VBP VIN VIN sg13_hv_pmos w=0.8u l=2u ng=1 ; 1.24 uA
-XRX2 X2 X VSS rppd w=0.5u l=46.6u ; 24 kOhm of rppd, which tracks R_S over temperature
-XRX1 X LREF VSS rppd w=0.5u l=423u ; 218 kOhm
+* NMOS input pair, alive from about 0.6 V out upwards
+XMN1 NA LIN NSA VSS sg13_hv_nmos w=2u l=1u ng=1
+XMN2 NB X NSB VSS sg13_hv_nmos w=2u l=1u ng=1
+XMN3 NSA VBN VSS VSS sg13_hv_nmos w=0.4u l=8u ng=1 ; 0.25 uA
+XMN4 NSB VBN VSS VSS sg13_hv_nmos w=0.4u l=8u ng=1
+XRN NSA NSB VSS rhigh w=0.5u l=710u ; 2.1 MOhm, about 0.9 uS, linear over 0.6 V
 
-* coarse limit, steers 95% of the OTA tail away
-XML1 TSW LINF LS VSS sg13_hv_nmos w=2u l=1u ng=1
-XML2 VIN X LS VSS sg13_hv_nmos w=2u l=1u ng=1
-XML3 LS VBN VSS VSS sg13_hv_nmos w=0.8u l=2u ng=1 ; 2 uA
-XRT TD TSW VSS rhigh w=0.5u l=338u ; 1 MOhm, TSW falls 2 V below VIN in limit, gain near 20
-XMD1 TD TD VIN VIN sg13_hv_pmos w=1u l=1u ng=1 ; one diode holds TSW below VIN, so no gate on it sees VIN
+* PMOS input pair, alive in a short, where LIN sits near 0.3 V
+XMP1 PA LIN PSA PSA sg13_hv_pmos w=4u l=1u ng=1 ; own well, so the pair keeps headroom at 1.3 V out and 2.7 V in
+XMP2 PB X PSB PSB sg13_hv_pmos w=4u l=1u ng=1
+XMP3 PSA VBP VIN VIN sg13_hv_pmos w=0.4u l=4u ng=1 ; 0.25 uA
+XMP4 PSB VBP VIN VIN sg13_hv_pmos w=0.4u l=4u ng=1
+XRP PSA PSB VSS rhigh w=0.5u l=710u ; 2.1 MOhm
 
-* fine limit, steals the rest of the tail in proportion to the sense voltage
-XMF1 FA LINF FSA VSS sg13_hv_nmos w=2u l=1u ng=1
-XMF2 FB X2 FSB VSS sg13_hv_nmos w=2u l=1u ng=1
-XMF3 FSA VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 ; 0.5 uA
-XMF4 FSB VBN VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XRF FSA FSB VSS rhigh w=0.5u l=180u ; 530 kOhm, about 3 uS
-XMF5 FA FA VIN VIN sg13_hv_pmos w=0.8u l=4u ng=1
-XMF6 N2 FA VIN VIN sg13_hv_pmos w=0.8u l=4u ng=1
-XMF7 FB FB VIN VIN sg13_hv_pmos w=0.8u l=4u ng=1
-XMF8 N3 FB VIN VIN sg13_hv_pmos w=0.8u l=4u ng=1
-XMF9 N3 N3 VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XMF10 N2 N3 VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
-XMF11 N2 N2 VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 ; conducts only the excess of the sense side
-XMF12 TAIL N2 VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1
+* summing mirrors, NA carries the currents that raise LIM and PA those that lower it
+XMS1 NA NA VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMS2 NB NB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMS3 PA NB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMS4 PA PA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; W/L of 0.5, so P1 keeps its drain 0.3 V under its source with LIN at 0.3 V
+XMS5 PB PB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMS6 NA PB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMS7 LIM NA VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMS8 LIM PA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* integrator with a zero
+* The zero near 400 kHz gives the loop its phase where the output is shorted, because G_I is off there and the loop then crosses above the OTA's output pole.
+XRZ LIM LZ VSS rhigh w=0.5u l=37u ; 100 kOhm, rhigh like the pairs' resistors, so the proportional gain holds over temperature
+XCL LZ VSS cap_cmim w=51u l=51u ; 3.9 pF
+
+* fast start in a hard short
+* The pairs slew LIM at 0.35 V/us at most, so this device adds to P2's current while the sense voltage is
+* a threshold above X, about 300 mA. Its drain goes to PB, which always sits below LIN when it conducts.
+XMB PB X LIN VIN sg13_hv_pmos w=0.4u l=2u ng=1 ; well on VIN, whose body effect keeps it off at the limit
 
 .ends iloop_gi

@@ -13,9 +13,4 @@ XPASS VIN G VOUT SENSE pass_array
 * HP to GIN, VOUT to GREF, SENSE to LIN and VOUT to LREF are joined in ldo_top, so the loop bench can break them.
 XGI VIN VSS VOUT SENSE HP GIN GREF LIN LREF FE FD TAIL TSW VBN VBP iloop_gi
 
-* estimated wire loads, left out of the LVS schematic
-CWE E VSS 10f ; short route from the OTA to the follower
-CWG G VSS 0.5p ; gate bus along the 11 mm array
-CWS SENSE VSS 50f
-
 .ends ldo_core

@@ -1,13 +1,11 @@
 * Folded-cascode error amplifier
 
-.subckt ota VIN VSS INP INN OUT VBN VBP VBPC TAIL TSW FE FD
+.subckt ota VIN VSS INP INN OUT VBN VBP VBPC TAIL LIM FE FD
 
-* tail, split so that the current limit can steer most of it away
-XMT1 TAIL VBP VIN VIN sg13_hv_pmos w=0.4u l=2u ng=1 ; 0.5 uA stays on in current limit
+* tail
+XMT1 TAIL VBP VIN VIN sg13_hv_pmos w=0.4u l=2u ng=1 ; 0.5 uA
 XMT2 T2 VBP VIN VIN sg13_hv_pmos w=7.6u l=2u ng=2 ; 9.5 uA
-XMT3 TAIL VBPC T2 VIN sg13_hv_pmos w=8u l=1u ng=2 ; steers to the pair while TSW sits above VBPC
-XMT4 DUMP TSW T2 VIN sg13_hv_pmos w=8u l=1u ng=2
-XMT5 DUMP DUMP VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; keeps the dump drain off VSS, so the TSW gate stays under 3.3 V to it
+XMT3 TAIL VBPC T2 VIN sg13_hv_pmos w=8u l=1u ng=2
 
 * input pair
 XM1 FD INP TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 ; weak inversion, G_E about 63 uS, 80 um2 for offset
@@ -26,6 +24,11 @@ XM10 OA DG VIN VIN sg13_hv_pmos w=8u l=2u ng=2
 XM9C DG D DA VIN sg13_hv_pmos w=8u l=1u ng=2
 XM10C OUT D OA VIN sg13_hv_pmos w=8u l=1u ng=2
 XRC DG D VSS rppd w=0.5u l=115u ; 60 kOhm at 5 uA, under the cascode's threshold at every corner
+
+* current limit sink on the diode side, mirrored onto OUT as a pull-up
+* D has about 1.5 V of headroom, where FD has 0.2 V, so the sink can be degenerated.
+XML D LIM LS VSS sg13_hv_nmos w=2u l=1u ng=1
+XRL LS VSS VSS rppd w=0.5u l=96u ; 50 kOhm sets about 19 uS from LIM to OUT
 
 * output resistor to a replica of the output level
 XMR1 R1 R1 VIN VIN sg13_hv_pmos w=11u l=0.5u ng=1 ; one pass finger at 2 uA

@@ -26,7 +26,8 @@ XMPSW P D2 VIN VIN sg13_hv_pmos w=10u l=1u ng=10 ; 50 uA into the sink diode
 * The threshold REF sits at VIN minus the tail of XMNREF times XRREF (0.42 V at typical), so retune it with the length of XRREF.
 XRREF VIN REF VSS rppd w=0.5u l=1400u ; 0.7 MOhm serpentine, rppd because rhigh moved the threshold by 0.16 V at fast and 125 C
 XMNREF REF VBN VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; about 0.6 uA
-XME1 DE1 E SE VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; small gate, the only load on E
+XME1 DE1C E SE VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; small gate, the only load on E
+XME1C DE1 VIN DE1C VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; cascode at VIN, so E pulled to VSS in a range step leaves its drain under 3.3 V
 XME2 VIN REF SE VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMET SE VBN VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ; about 0.5 uA tail, at most 100 uA of sink
 XMPA DE1 DE1 VIN VIN sg13_hv_pmos w=1u l=1u ng=1

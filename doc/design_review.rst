@@ -186,10 +186,13 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - A 0.2 Ohm short from 10 mA draws about 670 mA for 20 us and then 145 to 167 mA, because the
        limiter only steers the OTA's tail, behind a 2.7 kHz low-pass.
      - hazard to the part and its supply
-     - Not fixed yet. The measured figures, the cause and the next attempt are in the failure notes
-       (Current limit in a short). Case R2 below sets what the new limiter must do.
-     - The project's rows short_steady and short_peak_after_10us (``short``, every corner), listed
-       on signoff/pending with their figures.
+     - An integrating limiter compares the sense voltage with VOUT + 0.30 V in two pairs (NMOS, and
+       PMOS for a short), integrates on LIM with a 100 kOhm zero, and pulls E up through a sink on the
+       OTA mirror's diode node. On the extracted core the short holds 61.2 mA at most steady and
+       61.8 mA from 10 us (slow). Its own loop misses its margins on the extracted core (39.3 degrees,
+       4.5 dB), which stays open.
+     - The project's rows short_steady and short_peak_after_10us (``short``, every corner), and
+       phase_margin_limit and gain_margin_limit, listed on signoff/pending with their figures.
    * - 3
      - The OTA's mirror was a simple mirror, where the specification names a PMOS cascode mirror on
        VIN.
@@ -219,8 +222,12 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - Gate stress was read from operating points that converged only through ngspice's transient
        fallback.
      - lifetime of the part
-     - Not built yet.
-     - Listed on signoff/pending (stress_transient, hold_gate_stress).
+     - The stress bench runs from zero (uic) over a power-up in both orders and a run at 3.6 V, and
+       reads every MOS terminal from the saved nodes of the expanded listing. It shows the pass array
+       at 3.600 V from gate to drain while HOLD_B holds the regulator with VIN first, which is not
+       fixed yet.
+     - The project's rows gate_stress and hold_gate_stress (``stress``), listed on signoff/pending
+       with their figures.
    * - 7
      - Converged operating points at 1.855 V and 2.18 V on the 1.8 V range could be latches.
      - risks every row
@@ -247,15 +254,17 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
        210 MHz, and a capacitor on E large enough to stabilise it takes the I loop below the high-pass
        corner.
      - blocks the short-circuit rows, or PSR if the capacitor is taken
-     - Not fixed yet. The limiter needs its own integrating capacitor on an inner node, crossing
-       between 100 kHz and 0.5 p_BO, and a known OTA pull-down current to beat.
+     - The limiter of case 2 integrates on its own inner node and works against the OTA tail's known
+       10 uA.
      - As case 2.
    * - R3
      - Pass g_m grows 1.85 times from 20 to 60 mA, so an I loop set at 20 mA crosses near 1.1 p_BO in
        current limit.
      - risks phase_margin_iloop in current limit
-     - Not fixed yet. The G_I window is to be set at 60 mA and slow, -40 C, with the limiter of R2.
-     - Listed on signoff/pending with case 2.
+     - The I loop at the limit keeps 81.4 degrees and 18.1 dB on the extracted core (fast), with G_I
+       as it was. Just below the limit, with the V loop regulating, it has no row yet.
+     - The project's rows phase_margin_iloop_limit and gain_margin_iloop_limit (``limit_loop``), and
+       iloop_near_limit on signoff/pending.
    * - R4
      - A cascode bias set as VIN minus a fixed offset keeps the mirror saturated at slow, -40 C only
        by limiting E to about VIN - 0.46 V at fast, 125 C, which misses the follower's cut-off by

@@ -5,6 +5,8 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# wire loads that the core's schematic carried until the benches took its extraction
 ESTIMATES = {"E": 10e-15, "G": 0.5e-12, "SENSE": 50e-15}
 
 
@@ -33,7 +35,7 @@ def main():
             if other == "VIN":
                 to_supply[net] += farads
 
-    print("| Net | Estimate (fF) | Extracted total (fF) | to VSS (fF) | to VIN (fF) |")
+    print("| Net | Schematic estimate (fF) | Extracted total (fF) | to VSS (fF) | to VIN (fF) |")
     print("|---|---|---|---|---|")
     for net, estimate in ESTIMATES.items():
         print(f"| {net} | {estimate * 1e15:.1f} | {total[net] * 1e15:.1f} | "

@@ -52,6 +52,28 @@ vfb_coupling also at the corner's own input. A row's limit is the specification'
   signoff/pending under crossings.
 - Every other figure holds its limit at every crossing.
 
-The block benches of the second group (startup, vclamp_load, level_shifter_tran, comparator_decide,
-output_sink_dc and supply_monitor_dc) and the last powerup run had not finished when these results
-were written, so they have no figures here and the crossings row stays on signoff/pending.
+## Block benches on the current circuits
+
+These figures are from the schematic, from one run of `signoff sim crossings/crossings.toml startup
+vclamp_load level_shifter_tran comparator_decide --corner
+slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs -j 2` on the tree of commit 4c81b78
+(these blocks have not changed since). Times are from the end of a 1 us input ramp, and a rail that
+reached its level during the ramp counts as 0 us.
+
+| Bench and figure | Limit | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| startup, VCL at 95% (us) | ≤ 5 | 0 | 0.06 | 0.44 | 0 |
+| startup, monitor rail at 95% (us) | ≤ 50 | 11.9 | 6.3 | 9.8 | 8.5 |
+| startup, select rail at 95% (us) | ≤ 200 | 103.1 | 36.9 | 53.8 | 67.4 |
+| vclamp_load, VCL at 3.6 V in (V) | | 2.918 | 2.869 | 3.132 | 2.520 |
+| vclamp_load, droop under the load pulse (mV) | | 430 | 522 | 470 | 432 |
+| level_shifter_tran, fall delay (ns) | | 7.41 | 7.78 | 7.21 | 8.00 |
+| comparator_decide, all four decisions right | 1 | 1 | 1 | 1 | 1 |
+| comparator_decide, slowest decision (ns) | | 10.3 | 12.8 | 9.7 | 12.9 |
+
+Every start-up row holds at every crossing, and the comparator decides right at each. VCL reaches
+3.13 V at ss_passives_bcs with 3.6 V in, the highest of the crossings.
+
+The core's benches, leakage, iq and powerup above were run before the current limiter, the
+capacitive divider and the extracted core, and output_sink_dc and supply_monitor_dc have not been run
+at the crossings. They stay open on signoff/pending under crossings.
