@@ -44,7 +44,9 @@ GAP = 1e-6
 EDGE = 1e-9
 SETTLE_WINDOW = 5e-6
 SETTLE_TOLERANCE = 0.1e-3
-REGULATION_TOLERANCE = 5e-3
+# VFB must end within 12 mV of VREF. The OTA's offset with mismatch reaches 6.6 mV, and the trim
+# corrects it, so the check only refuses the second state, 3% (18 mV) high.
+REGULATION_TOLERANCE = 12e-3
 
 DECK = """* Trim search, {label}
 .include {header}

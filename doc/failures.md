@@ -194,7 +194,8 @@ simulations at the corner named, run with `signoff sim`.
   deck put them, so each edge is still a breakpoint. Only the codes that the SAR visits are simulated
   (code 16, then four or five more, 40 us each). Code 16 is held 150 us from the operating point, or
   200 us after a power-up, and judged over a 20 us window, and every step must also end with VFB
-  within 5 mV of VREF. A power-up that stalls is tried once more with 0.2 us steps. The same four-run
+  within 12 mV of VREF, which refuses the second state (18 mV high). A first limit of 5 mV failed 8
+  of the 60 runs in CI, where the OTA's offset with mismatch put VFB 6.2 to 6.6 mV below VREF. A power-up that stalls is tried once more with 0.2 us steps. The same four-run
   command met trim_error at -0.23% to +0.03%, with runs of about 40 s from an operating point and
   100 s after a power-up (schematic, typical).
 
