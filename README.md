@@ -57,64 +57,91 @@ taken to VIN and VOUT is pulled to VSS.
 
 ## Results
 
-The core is drawn and extracted, and signoff/ldo_core.toml judges the specification's main figure on
-the extracted core. Every other row still simulates the core's schematic with its estimated wire
-loads, because the extracted pass array is 1,000 single-finger devices and made the whole-regulator
-transients too slow for CI (see the failure notes). The Source column says which one a figure comes
-from. No figure comes from the Python model, which is not built. The corners are typical (tt, 3.0 V,
-27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), and "worst" is the worst corner and
-condition of each row.
+The core is drawn, and every row of signoff/mast_quiet.toml simulates its extraction: Magic's netlist
+of the layout with its parallel fingers merged by layout/merge_fingers.py, every wiring capacitance
+kept. The other blocks are simulated from their schematics. No figure comes from the Python model,
+which is not built. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff,
+3.6 V, 125 C), and "worst" is the worst corner and condition of each row.
 
-Figures marked CI come from `signoff run` in a clean clone of commit d0e7e67 (.ci/run with an empty
-HOME), except the trim figure, which comes from the same run on commit 63e361b, whose trim bench and
-circuits are the same. The other figures come from `signoff sim signoff/mast_quiet.toml BENCH` of
-their own bench at the corners named, on the same circuits. Those marked "earlier" come from the last
-landed CI run, on a design without the cascode mirror and the select rail, because no run of this
-design reached them yet.
+Every figure below comes from `signoff run` in a clean clone of commit abe0e62 (.ci/run with an
+empty HOME). The trim figures are from the 52 of its 60 trim runs that gave a value, because a
+regulation check of 5 mV refused the other eight, and the check is 12 mV since. The VFB row on the
+schematic comes from `signoff sim signoff/mast_quiet.toml vfb_coupling --schematic --corner
+typical,slow,fast` on the same circuits.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| PSR at 1 MHz, extracted core (ldo_core.toml) | ≥ 40 dB | 42.8 dB | slow | extracted, CI | met |
-| PSR at 1 MHz, 20 mA, 1.8 V, 3.0 V in | ≥ 40 dB | 51.4 dB | slow | schematic | met |
-| PSR at 10 kHz, same bench | ≥ 55 dB | 61.2 dB | fast | schematic | met |
-| PSR at 1 MHz, stretch | ≥ 50 dB | 55.0 dB | typical | schematic | met |
-| PSR at 1 and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 51.4, 65.4 dB | slow, 2.7 V | schematic | met |
-| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -85.1 dB | fast, 3.6 V | schematic | met |
-| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.5 deg | fast, 20 mA, 1.8 V | schematic, CI | met |
-| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.1 deg | fast, 20 mA, 1.8 V, 200 mOhm | schematic, CI | met |
-| V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 17.6, 17.1 dB | slow 1.2 V; fast 1.8 V | schematic, CI | met |
-| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 39.5 mV | fast, 10 mOhm | schematic, CI | met |
-| dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | schematic, CI | met |
-| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 389 mA | fast | schematic | unmet, pending |
-| short, steady input current (own row) | ≤ 66 mA | 165 mA | fast | schematic | unmet, pending |
-| return from the second DC solutions (own row) | ±1.5% | -0.56% | fast | schematic | met |
+| PSR at 1 MHz, core alone (ldo_core.toml) | ≥ 40 dB | 50.6 dB | slow | extracted | met |
+| PSR at 1 MHz, 20 mA, 1.8 V, 3.0 V in | ≥ 40 dB | 50.6 dB | slow | extracted | met |
+| PSR at 10 kHz, same bench | ≥ 55 dB | 60.9 dB | fast | extracted | met |
+| PSR at 1 MHz, stretch | ≥ 50 dB | 50.6 dB | slow | extracted | met |
+| PSR at 1 MHz and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 50.7, 62.9 dB | slow; typical | extracted | met |
+| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -62.9 dB | fast | extracted | unmet, pending |
+| same, schematic | ≤ -80 dB | -85.1 dB | fast | schematic | met |
+| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.3 deg | fast, 20 mA, 1.8 V | extracted | met |
+| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 66.6 deg | fast, 20 mA, 1.8 V, 200 mOhm | extracted | met |
+| V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 21.4, 14.7 dB | slow 1.2 V; fast 1.8 V | extracted | met |
+| loops at mid loads, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 56.5 deg, 23.9 dB | slow, 1 to 3 mA | extracted | met |
+| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 40.3 mV | fast, 10 mOhm | extracted | met |
+| dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | extracted | met |
+| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 61.8 mA | slow | extracted | met |
+| short, steady input current (own row) | ≤ 66 mA | 61.2 mA | slow | extracted | met |
+| current-limit loop, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 39.3 deg, 4.5 dB | fast short; slow 80 mA | extracted | unmet, pending |
+| I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 81.4 deg, 18.1 dB | fast, 1.2 V | extracted | met |
+| return from the second DC solutions (own row) | ±1.5% | -0.57% | fast | extracted | met |
 | VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 1.2, 17.2, 106 us | slow, 1 us ramp | schematic | met |
-| error after trim, 30 samples a range | ±1.5% | -0.43% | typical | schematic, CI | met |
-| quiescent current, no load | ≤ 120 uA | 51.0 uA, unsettled (see signoff/pending) | typical | schematic | met on an unsettled reading |
-| error with no load at 125 C | ±1.5% | +0.95% | fast, 1.2 V | schematic | met |
-| whole circuit, error after step and trim | ±1.5% | +0.09% | typical | schematic | met |
-| whole circuit, every corner | ±1.5% | -0.19% | fast | schematic, earlier | met |
-| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.231 V | slow and fast | schematic | met |
-| largest gate voltage at 3.6 V (own row) | ≤ 3.3 V | 3.04 V | fast, 125 C | schematic, earlier | met |
+| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | met in 52 of 60 runs |
+| error before trim, same samples (stretch) | | -3.35 to +3.47% | typical | extracted | printed |
+| quiescent current, no load | ≤ 120 uA | 99.4 uA | typical | extracted | met |
+| error with no load at 125 C | ±1.5% | +1.00% | fast, 1.2 V | extracted | met |
+| whole circuit, error after step and trim | ±1.5% | -0.17% | typical | extracted | met |
+| whole circuit, every corner | ±1.5% | -0.34% | slow | extracted | met |
+| peak VOUT at power-up, either supply first (own row) | ≤ 1.32 V | 1.231 V | slow | extracted | met |
+| largest gate voltage over power-up and a run at 3.6 V (own row) | ≤ 3.3 V | 3.600 V | VIN first, every corner | extracted | unmet, pending |
+| the same while HOLD_B holds at 3.6 V (own row) | ≤ 3.3 V | 3.600 V | every corner | extracted | unmet, pending |
+| output with IBIAS missing (own row) | ≤ 0.12 V | 0.5 mV | fast, 125 C | extracted | met |
 | model against transistors, PSR at 1 MHz | ±3 dB | none | | | not built, pending |
 | SAR bench, reset test, OpenROAD flow | | none | | | not built, pending |
 
-The core's layout is one row of the kit's PCells under a Metal4 channel, 2588 um by 142 um
-(0.367 mm²), with the pass array in the middle and the sense finger at its centre. The extracted
-capacitance is 147 fF on E (10 fF estimated), 1.70 pF on G, of which 106 fF goes to VSS (0.5 pF
-estimated), and 197 fF on SENSE (50 fF estimated), from `python3 layout/wire_caps.py`. The wiring
-costs 7 to 9 dB of PSR at 1 MHz against the schematic, mostly through the OTA's mirror nodes.
+The whole CI run took 1417 s on 8 cores. The bench times of signoff/mast_quiet.toml in that run,
+from `python3 doc/bench_times.py`, summed over each bench's runs:
+
+| Bench | Runs | Run time, summed (min) | Longest run (min) |
+|---|---|---|---|
+| dropout | 2 | 4.9 | 4.4 |
+| iq | 1 | 0.2 | 0.2 |
+| junctions | 1 | 0.0 | 0.0 |
+| leakage | 6 | 1.5 | 0.3 |
+| limit_loop | 24 | 8.3 | 0.5 |
+| load_step | 6 | 8.4 | 2.7 |
+| loop | 60 | 10.2 | 0.2 |
+| nobias | 3 | 0.5 | 0.2 |
+| powerup | 6 | 20.3 | 3.5 |
+| psr | 6 | 1.7 | 0.6 |
+| second_state | 6 | 3.4 | 0.6 |
+| short | 3 | 2.4 | 0.8 |
+| startup | 6 | 0.4 | 0.1 |
+| stress | 12 | 27.3 | 2.6 |
+| system | 3 | 47.0 | 15.7 |
+| trim | 60 | 60.4 | 3.7 |
+| vfb_coupling | 6 | 2.1 | 0.8 |
+
+The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 143 um
+(0.315 mm²), with the pass array in the middle and the sense finger at its centre. The extracted
+capacitance is 149 fF on E, 1.71 pF on G, of which 107 fF goes to VSS and 1.23 pF to VIN, and 198 fF
+on SENSE, from `python3 layout/wire_caps.py`. The schematic's former estimates were 10 fF, 0.5 pF and
+50 fF, and the schematic no longer carries them, because the rows now simulate the extraction.
 
 ![Layout of ldo_core](doc/ldo_core_layout.png)
 
-The plot shows the typical system run of the earlier design: power-up in the 1.2 V range, 20 mA at
+The plot shows the typical system run of an earlier design, on the core's schematic: power-up in the 1.2 V range, 20 mA at
 60 us, the step to 1.8 V at 100 us, and the SAR from 190 us.
 
 ![System run at the typical corner](doc/system_typical.png)
 
 ## Budgets
 
-The plan's estimates beside the measured figures, all from the schematic at the typical corner.
+The plan's estimates beside the measured figures, all from the schematic at the typical corner, on the tree of commit 63e361b, before the current limiter, the capacitive divider and the extracted core. On the current tree the budget_iq bench starts 1% high with no load, so the follower is off while it averages (6.1 uA against 52.4 uA), as the iq bench did before its node set, and its table is not refreshed until it starts at regulation.
 Idle current comes from `signoff sim signoff/mast_quiet.toml budget_iq --corner typical` (no load,
 1.8 V range, code 16, clock stopped), the loop figures from
 `signoff sim signoff/mast_quiet.toml budget_core --corner typical --at iload=0.0001,0.02`, and the
@@ -167,14 +194,15 @@ Run the whole regulator at the typical corner, which writes doc/system_typical.p
 
     make typical
 
-Run the tests (measurements, kit-rule counts, SAR model, generated divider):
+Run the tests (measurements, kit-rule counts, finger merge, stress reading, SAR model, generated divider):
 
     make test
 
 Both commands build build/venv from the pinned requirements.txt first, and install Debian's
 python3-venv where it is missing, so they work on a fresh machine. `make layout` draws the core into
-build/gds/ldo_core.gds and writes its LVS schematic, and `make all` builds the venv, the RTL and the
-layout. .ci/run calls `make all` and `make test`, then `signoff run` on each configuration in
+build/gds/ldo_core.gds and writes its LVS schematic, `make extracted` writes the merged extraction
+that the whole-regulator benches simulate, and `make all` builds the venv, the RTL, the layout and
+the extraction. .ci/run calls `make all` and `make test`, then `signoff run` on each configuration in
 signoff/, and prints signoff/pending.
 
 `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI,
@@ -185,7 +213,7 @@ with the configuration in crossings/. Its results are recorded in doc/crossings.
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; divider.sp is written by divider_gen.py |
-| layout/ | the core's klayout.db script, its LVS schematic writer, and a wire-capacitance report |
+| layout/ | the core's klayout.db script, its LVS schematic writer, the finger merge of its extraction, and a wire-capacitance report |
 | rtl/ | SAR (sar_trim.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, post scripts, the trim command bench, block benches in blocks/ |
 | python/mast_quiet/ | PSR, phase- and gain-margin, transient, stress and kit-rule measurements, SAR model, ngspice session |
