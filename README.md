@@ -64,8 +64,8 @@ which is not built. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, 
 3.6 V, 125 C), and "worst" is the worst corner and condition of each row.
 
 Every figure below comes from `signoff run` in a clean clone of commit abe0e62 (.ci/run with an
-empty HOME). The trim figures are from the 52 of its 60 trim runs that gave a value, because a
-regulation check of 5 mV refused the other eight, and the check is 12 mV since. The VFB row on the
+empty HOME), except the trim figures, which come from the same run on commit 614a9e8, whose only change to a bench
+is a wider regulation check in the trim bench (abe0e62's check refused 8 of the 60 trim runs). The VFB row on the
 schematic comes from `signoff sim signoff/mast_quiet.toml vfb_coupling --schematic --corner
 typical,slow,fast` on the same circuits.
 
@@ -90,7 +90,7 @@ typical,slow,fast` on the same circuits.
 | I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 81.4 deg, 18.1 dB | fast, 1.2 V | extracted | met |
 | return from the second DC solutions (own row) | ±1.5% | -0.57% | fast | extracted | met |
 | VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 1.2, 17.2, 106 us | slow, 1 us ramp | schematic | met |
-| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | met in 52 of 60 runs |
+| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | met |
 | error before trim, same samples (stretch) | | -3.35 to +3.47% | typical | extracted | printed |
 | quiescent current, no load | ≤ 120 uA | 99.4 uA | typical | extracted | met |
 | error with no load at 125 C | ±1.5% | +1.00% | fast, 1.2 V | extracted | met |
@@ -103,7 +103,7 @@ typical,slow,fast` on the same circuits.
 | model against transistors, PSR at 1 MHz | ±3 dB | none | | | not built, pending |
 | SAR bench, reset test, OpenROAD flow | | none | | | not built, pending |
 
-The whole CI run took 1417 s on 8 cores. The bench times of signoff/mast_quiet.toml in that run,
+The whole CI run took 1417 s on 8 cores, and 1222 s on commit 614a9e8. The bench times of signoff/mast_quiet.toml in that run,
 from `python3 doc/bench_times.py`, summed over each bench's runs:
 
 | Bench | Runs | Run time, summed (min) | Longest run (min) |
