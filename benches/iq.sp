@@ -12,10 +12,7 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * Start at regulation, because with no load the output leaves a high start only through the
 * divider and the sink, and the follower stays off meanwhile.
-.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
-* the limiter integrator at rest, so a transient operating point does not start it in limit
-.nodeset v(xboard.xdut.xcore.tsw)=0
+.include $ROOT/benches/lib/near_regulation.sp
 
 .option method=gear reltol=1e-4
 .control

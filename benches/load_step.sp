@@ -13,13 +13,8 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * Gear with a tighter current tolerance, because reltol=1e-4 stalls at the ramp corner.
 .options method=gear abstol=1e-10
-* The feedback node and the clamped rail are set too, since without them the slow corner failed
-* its operating point at 200 mOhm ESR. VCL is set to its clamp level and the select rail left free,
-* as in the psr bench.
-.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
-* the limiter integrator at rest, so a transient operating point does not start it in limit
-.nodeset v(xboard.xdut.xcore.tsw)=0
+* start near regulation
+.include $ROOT/benches/lib/near_regulation.sp
 
 .control
 save v(vout) v(vtarget)

@@ -10,13 +10,8 @@ Iload vout 0 {iload}
 Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
-* Start near regulation, because from zero the operating point can end silently
-* in a transient solution with the output at a rail. The feedback node and VCL are set too,
-* since the slow corner failed its operating point without them.
-.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
-* the limiter integrator at rest, so a transient operating point does not start it in limit
-.nodeset v(xboard.xdut.xcore.tsw)=0
+* start near regulation
+.include $ROOT/benches/lib/near_regulation.sp
 
 .control
 op

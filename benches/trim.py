@@ -32,7 +32,7 @@ FINE_WINDOWS = [(0.0, RAMP + 2e-6), (LOGIC_ON, LOGIC_UP + 2e-6)]
 # code steps: code 16 first, then each code that the SAR visits for 40 us
 # The operating point mostly comes from ngspice's transient fallback, and after a power-up VFB still
 # sits 2.5 mV below its settled level at 100 us, so code 16 is held longer and judged over a longer
-# window. An eight-code jump settles to 0.1 mV in 26 us.
+# window. An eight-code jump settled to 0.1 mV in 26 us before the divider had its capacitors.
 FIRST_STEP = 150e-6
 FIRST_STEP_AFTER_POWER_UP = 200e-6
 FIRST_SETTLE_WINDOW = 20e-6
@@ -338,9 +338,13 @@ def main():
         for number, (from_op, path, max_step) in enumerate(attempts):
             spice.command(f"source {path}")
             steps = Steps(spice, vlogic, vref, from_op, max_step)
+
+            def above(code):
+                return steps[code] - vtarget > offset
+
             try:
                 vout_before = steps[RESET_CODE]
-                trim_code, tried = search(lambda code: steps[code] - vtarget > offset)
+                trim_code, tried = search(above)
                 vout_after = steps[trim_code]
                 break
             except SpiceError as error:
@@ -356,8 +360,7 @@ def main():
     finally:
         spice.close()
     for code in tried:
-        state = "above" if steps[code] - vtarget > offset else "below"
-        print(f"trim: code {code:2d} gives {steps[code]:.5f} V, {state}", flush=True)
+        print(f"trim: code {code:2d} gives {steps[code]:.5f} V, {'above' if above(code) else 'below'}", flush=True)
 
     # report
     print(f"err_before_pct = {100 * (vout_before - vtarget) / vtarget:.4f}")

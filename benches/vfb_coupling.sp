@@ -11,13 +11,8 @@ Iprobe 0 vout dc 0 ac 0
 Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
-* Start near regulation, as in the psr bench.
-.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-* VCL is set to its clamp level, and the select rail is left free, because set to VCL it kept typical's
-* operating point from converging.
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={min(vdd-0.05, 2.73)}
-* the limiter integrator at rest, so a transient operating point does not start it in limit
-.nodeset v(xboard.xdut.xcore.tsw)=0
+* start near regulation
+.include $ROOT/benches/lib/near_regulation.sp
 
 .control
 save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)
