@@ -252,7 +252,21 @@ simulations at the corner named, run with `signoff sim`.
   schematic, system 221 s against 202 s and one trim sample 91 s against 75 s. The operating points
   stay fragile: merge variants that are identical at DC converged or not, and where Newton's search
   fails the transient fallback can land in the second state, which is why the whole-regulator benches
-  check regulation before they measure.
+  check regulation before they measure. In the first `signoff sim signoff/mast_quiet.toml psr
+  load_step --corner typical,slow,fast` on the extracted core, psr at slow and 3.0 V fell back to a
+  transient operating point with VOUT at 0.55 V, and load_step at slow with 10 mOhm started at
+  1.673 V. psr now retries its operating point from gmin stepping, and load_step does the same for its
+  transient and steps the load at 100 us instead of 20 us, so that a start from the fallback has
+  settled first. Both met their rows at every corner after that (CI on 614a9e8).
+
+## Supply coupling into VFB on the extracted core
+
+- Seen: CI on abe0e62 read vfb_coupling -62.9 dB at fast on the extracted core, where the schematic
+  with the capacitive divider reads -85.1 dB.
+- Cause: in the merged extraction the VFB route carries 25 fF to the OTA's tail node and 2.5 fF to VIN,
+  against the divider's 15 pF.
+- Fix: none yet. The VFB route in layout/ldo_core.py needs a shield or another track, and both
+  coupling rows stay on signoff/pending.
 ## Start-up times read as negative
 
 - Seen: in CI, vclamp_startup read -163 us and monitor_rail_startup -87 us for the 1 ms ramp.
