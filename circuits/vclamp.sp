@@ -20,7 +20,7 @@ XMU PG N4 VIN VIN sg13_hv_pmos w=2u l=1u ng=1
 
 * Miller capacitor
 * PG follows a fast dip or bump on VCL through this capacitor, so the pass device answers the comparator's charge before the slow mirror does.
-XCM PG VCL cap_cmim w=18u l=18u ; 0.5 pF against about 50 fF on PG
+XCM PG VCL cap_cmim w=25.5u l=25.5u ; 1 pF, which keeps the PG loop damped when idle and cold, where XMP0 carries little more than the stack current
 
 * decoupling for the comparator's clock charge
 XCD VCL VSS cap_cmim w=100u l=100u ; 15 pF
