@@ -47,10 +47,25 @@ DN:2u:4u XGI.XMS4 XGI.XMS5 XGI.XMS6 XGI.XMS8 DN:2u:4u
 XGI.XRZ XGI.XCL XGI.XMB
 """.split()
 
-# Channel tracks from the bottom, then the other nets in name order
+# Channel tracks from the bottom, then the other nets in name order. NET:n is
+# a guard track tied to NET over the span of the nets that it separates.
 WIDE = {"VSS": 4.0, "VOUT": 12.0, "VIN": 12.0}
-FIRST = ["VSS", "SENSE", "VOUT", "VIN", "G", "E", "VBP"]
-SHIELDED = ["G", "E"]
+FIRST = ["VSS", "VFB", "VSS:1", "VREF", "VSS:2", "TAIL", "SENSE", "VOUT", "VIN", "VBP", "G", "E",
+         "VIN:1"]
+GUARDS = {"VSS:1": ["VFB", "VREF"], "VSS:2": ["VFB", "VREF"], "VIN:1": ["VBP", "G", "E"]}
+SHIELDED = ["VBP", "G", "E"]
+
+# Gate drops run between two lines of a quiet net. VFB and VREF see the OTA's
+# tail through the input pair's gates. VBP must follow VIN and VBN must follow
+# VSS at 1 MHz, or the tail and folding currents carry the ripple.
+DROP_SHIELDS = {"VFB": "VSS", "VREF": "VSS", "VBP": "VIN", "VBN": "VSS"}
+JOG = 1.2
+SHIELD_PITCH = 0.9
+PLATE_SPACE = 0.3
+
+# Bias drops cross the other tracks on Metal2, between a Metal1 floor and a
+# Metal3 cover tied to their quiet net, up to their own track.
+COAXED = ["VBP", "VBN"]
 
 GAP = 3.0
 TRACK = 0.4
@@ -300,20 +315,21 @@ def main():
         model = item["model"]
         if model.startswith("sg13_hv"):
             placed, right = draw_mos(drawing, item, x)
-            kind = "mos"
+            kind = ["mos"] * (len(placed) - 1) + ["gate"]
         elif model == "cap_cmim":
             placed, right = draw_capacitor(drawing, item, x)
             kind = "cap"
         else:
             placed, right = draw_resistor(drawing, item, x)
             kind = "res"
-        pins += [(px, py, net, kind) for px, py, net in placed]
+        kinds = kind if isinstance(kind, list) else [kind] * len(placed)
+        pins += [(px, py, net, pin_kind) for (px, py, net), pin_kind in zip(placed, kinds)]
         x = right + GAP
         print(f"ldo_core.py: placed {item['name']} {model} {item['params']}")
 
     # assign tracks above the tallest device
     top = drawing.top.dbbox().top + 3.0
-    nets = sorted({pin[2] for pin in pins} | set(PORTS),
+    nets = sorted({pin[2] for pin in pins} | set(PORTS) | set(GUARDS),
                   key=lambda net: (FIRST.index(net) if net in FIRST else len(FIRST), net))
     tracks = {}
     y = top
@@ -322,28 +338,107 @@ def main():
         tracks[net] = (y + width / 2, width)
         y += width + PITCH - TRACK
     right_edge = x
+    shields = []
+
+    # move shielded gate drops clear of the device, on Metal1
+    for index, (px, py, net, kind) in enumerate(pins):
+        if kind == "gate" and net in DROP_SHIELDS:
+            drawing.box("Metal1", px - PAD / 2, py - SIZES["Metal1"] / 2, px + JOG + PAD / 2,
+                        py + SIZES["Metal1"] / 2)
+            pins[index] = (px + JOG, py, net, "coax" if net in COAXED else "mos")
+            shields.append((px + JOG, py, net))
 
     # draw each track over the span of its pins
+    extents = {}
     for net, (ty, width) in tracks.items():
-        xs = [pin[0] for pin in pins if pin[2] == net] or [0.0]
+        owners = GUARDS.get(net, [net])
+        xs = [pin[0] for pin in pins if pin[2] in owners] or [0.0]
         left, right = min(xs) - 1.0, max(xs) + 1.0
+        if net in GUARDS:
+            left, right = left - 1.0, right + 1.0
         if net in WIDE:
             left, right = 0.0, right_edge
+        extents[net] = (left, right)
         drawing.box("Metal4", left, ty - width / 2, right, ty + width / 2)
         if net in PORTS:
             drawing.box("Metal4.pin", left, ty - width / 2, left + 1.0, ty + width / 2)
             drawing.top.shapes(drawing.index["Metal4.text"]).insert(
                 db.DText(net, db.DTrans(left + 0.5, ty)))
 
-    # cover G and E with a Metal5 sheet tied to the VIN track, so that their
-    # wiring couples to VIN rather than to VSS
+    # cover VBP, G and E with a Metal5 sheet tied to the VIN track and its guard,
+    # so that their wiring couples to VIN rather than to VSS
     vin_y, vin_width = tracks["VIN"]
+    guard_y, _ = tracks["VIN:1"]
     spans = [pin[0] for pin in pins if pin[2] in SHIELDED]
     left, right = min(spans) - 2.0, max(spans) + 2.0
-    sheet_top = max(tracks[net][0] for net in SHIELDED) + 1.0
-    drawing.box("Metal5", left, vin_y - vin_width / 2 + 1.0, right, sheet_top)
+    drawing.box("Metal5", left, vin_y - vin_width / 2 + 1.0, right, guard_y + 0.5)
     for index in range(int((right - left) / 5.0)):
         drawing.square("Via4", left + 2.5 + 5.0 * index, vin_y, CUT)
+        drawing.square("Via4", left + 2.5 + 5.0 * index, guard_y, CUT)
+
+    # lay a Metal3 plate from the VIN track under VBP, G and E, open where other drops pass
+    bottom, top_edge = vin_y + vin_width / 2 - 0.8, tracks["VIN:1"][0] - TRACK / 2 - 0.2
+    plate = db.Region(db.DBox(left, bottom, right, top_edge).to_itype(drawing.layout.dbu))
+    for px, py, net, kind in pins:
+        if net != "VIN" and min(py, tracks[net][0]) < top_edge and tracks[net][0] > bottom:
+            half = PAD / 2 + PLATE_SPACE
+            if kind == "coax" and DROP_SHIELDS[net] != "VIN":
+                half += SHIELD_PITCH
+            opening = db.DBox(px - half, bottom, px + half, top_edge)
+            plate -= db.Region(opening.to_itype(drawing.layout.dbu))
+    for piece in plate.each():
+        box = piece.bbox().to_dtype(drawing.layout.dbu)
+        if box.width() < 0.6:
+            continue
+        drawing.box("Metal3", box.left, box.bottom, box.right, box.top)
+        for index in range(int((box.width() - 0.6) / 2.0) + 1):
+            drawing.via(box.left + 0.3 + 2.0 * index, bottom + 0.3, "Metal3", "Metal4")
+
+    # flank each shielded drop up to the first guard above its track, or close it in a coax
+    for px, py, net in shields:
+        quiet = DROP_SHIELDS[net]
+        family = [name for name in tracks if name.split(":")[0] == quiet]
+        ty, _ = tracks[net]
+        low, high = px - SHIELD_PITCH - PAD / 2, px + SHIELD_PITCH + PAD / 2
+        plate_bottom = py + 0.6
+        if net not in COAXED:
+            above = [tracks[name][0] for name in family if tracks[name][0] > ty]
+            top_edge = min(above) if above else max(tracks[name][0] for name in family)
+            for side in (-SHIELD_PITCH, SHIELD_PITCH):
+                sx = px + side
+                drawing.box("Metal3", sx - PAD / 2, py - 1.0, sx + PAD / 2, top_edge + PAD / 2)
+                for name in family:
+                    if tracks[name][0] <= top_edge and extents[name][0] < sx < extents[name][1]:
+                        drawing.via(sx, tracks[name][0], "Metal3", "Metal4")
+
+            # lay a Metal2 plate under the drop up to the quiet track below its own
+            plate_top = max(tracks[name][0] for name in family if tracks[name][0] < ty)
+            drawing.box("Metal2", low, plate_bottom, high, plate_top)
+            for index in range(int((plate_top - plate_bottom - 0.4) / 5.0) + 1):
+                for side in (-SHIELD_PITCH, SHIELD_PITCH):
+                    drawing.square("Via2", px + side, plate_bottom + 0.3 + 5.0 * index, CUT)
+            continue
+
+        # close the coax with a Metal1 floor, Metal2 walls and a Metal3 cover
+        cover_top = ty - 0.7
+        drawing.box("Metal1", low, plate_bottom, high, cover_top)
+        drawing.box("Metal3", low, py - 1.0, high, cover_top)
+        for side in (-SHIELD_PITCH, SHIELD_PITCH):
+            sx = px + side
+            drawing.box("Metal2", sx - PAD / 2, plate_bottom, sx + PAD / 2, cover_top)
+            for index in range(int((cover_top - plate_bottom - 0.4) / 5.0) + 1):
+                drawing.square("Via1", sx, plate_bottom + 0.3 + 5.0 * index, CUT)
+                drawing.square("Via2", sx, plate_bottom + 0.3 + 5.0 * index, CUT)
+            for name in family:
+                if tracks[name][0] < cover_top - 0.3 and extents[name][0] < sx < extents[name][1]:
+                    drawing.via(sx, tracks[name][0], "Metal3", "Metal4")
+
+        # run the drop on Metal2 inside the coax, up to its own track
+        # The Metal3 landing reaches up past the via to meet the kit's minimum Metal3 area.
+        drawing.via(px, py, "Metal1", "Metal2")
+        drawing.box("Metal2", px - 0.15, py, px + 0.15, ty)
+        drawing.via(px, ty, "Metal2", "Metal4")
+        drawing.box("Metal3", px - PAD / 2, ty - PAD / 2, px + PAD / 2, ty + 0.45)
 
     # double the supply and output tracks on TopMetal1 for the limit's 60 mA
     vout_y, vout_width = tracks["VOUT"]
@@ -359,6 +454,8 @@ def main():
     # run each pin up to its track on Metal3
     for px, py, net, kind in pins:
         ty, _ = tracks[net]
+        if kind == "coax":
+            continue
         if kind == "cap":
             drawing.via(px, ty, "Metal3", "Metal4")
         else:

@@ -9,6 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # wire loads that the core's schematic carried until the benches took its extraction
 ESTIMATES = {"E": 10e-15, "G": 0.5e-12, "SENSE": 50e-15}
 
+# shielded nets, listed against every other net
+# Every femtofarad from VFB or VREF to a net that moves with VIN, from VBP to any
+# net but VIN and from VBN to any net but VSS shows in vfb_coupling.
+SHIELDED = ["VFB", "VREF", "VBP", "VBN"]
+
 
 def value(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -19,6 +24,7 @@ def value(text):
 def main():
     path = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "build/extracted/ldo_core.spice")
     total = defaultdict(float)
+    pairs = defaultdict(float)
     to_ground = defaultdict(float)
     to_supply = defaultdict(float)
 
@@ -30,6 +36,7 @@ def main():
         first, second, farads = words[1].upper(), words[2].upper(), value(words[3])
         for net, other in ((first, second), (second, first)):
             total[net] += farads
+            pairs[net, other] += farads
             if other == "VSS":
                 to_ground[net] += farads
             if other == "VIN":
@@ -40,6 +47,19 @@ def main():
     for net, estimate in ESTIMATES.items():
         print(f"| {net} | {estimate * 1e15:.1f} | {total[net] * 1e15:.1f} | "
               f"{to_ground[net] * 1e15:.1f} | {to_supply[net] * 1e15:.1f} |")
+
+    # list each shielded net's couplings, largest first
+    print()
+    print("| Net | Other net | Extracted (fF) |")
+    print("|---|---|---|")
+    for net in SHIELDED:
+        couplings = sorted(((farads, other) for (first, other), farads in pairs.items() if first == net),
+                           reverse=True)
+        rest = sum(farads for farads, _ in couplings if farads < 0.5e-15)
+        for farads, other in couplings:
+            if farads >= 0.5e-15:
+                print(f"| {net} | {other} | {farads * 1e15:.2f} |")
+        print(f"| {net} | all others | {rest * 1e15:.2f} |")
 
 
 if __name__ == "__main__":
