@@ -18,24 +18,28 @@ Iload vout 0 {iload}
 Xinputs vlogic vref vtarget clk sel t0 t1 t2 t3 t4 0 quiet_inputs vrange={vrange} code=16
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
-* Start near regulation, since from zero the operating point can settle in a
-* transient solution with the output at a rail. The extracted core keeps the name of its gate net.
-.nodeset v(vout)={vrange} v(xboard.xdut.e)={vdd-1.6} v(xboard.xdut.xcore.g)={vdd-0.85}
-.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)={vdd-0.1}
-.nodeset v(xboard.xdut.vsel)={vdd-0.1} v(xboard.xdut.xselfilter.vf1)={vdd-0.1}
+* start near regulation
+.include $ROOT/benches/lib/near_regulation.sp
 
 .control
 op
 * A second operating point sits 3% high, where the output sink trips, so the check is 2%.
 let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+
+* retry from gmin stepping
+* On the shielded layout, slow fell back to a transient operating point that missed regulation.
+if regulated eq 0
+  echo "core_psr: operating point missed, retrying from gmin stepping"
+  option noopiter
+  op
+  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
+end
+if regulated eq 0
+  echo "core_psr: output not regulated at the operating point"
+  quit 1
+end
 ac dec 40 10 100meg
 let h = v(vout) / v(xboard.vin)
-
-* write data for the post script only when the output regulates
-if op1.regulated
-  wrdata psr.txt h
-else
-  echo "core_psr: output not regulated at the operating point"
-end
+wrdata psr.txt h
 .endc
 .end

@@ -215,9 +215,14 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - risks every row through an unshown oscillation
      - Gain margins are now printed beside every phase margin and held to 10 dB in the project's
        rows gain_margin_vloop, gain_margin_iloop, their mid-load rows and gain_margin_limit. The
-       PG loop, the sink path and both start-up rows are not built yet.
-     - The gain-margin rows (``loop``, ``limit_loop``) and the measurement's tests. The rest is
-       listed on signoff/pending as ``loop_selfbiased``.
+       sink path has a loop-gain bench broken at the detector's E input and at VFB, at 125 C with
+       no load. The PG loop has a step bench whose lobe ratios are held to 23.3%, the damping of a
+       two-pole loop with 45 degrees, and it needed XCM at 1 pF to meet it. vclamp and the
+       monitor's rail have start-up rows at slow and fast ramps.
+     - The gain-margin rows (``loop``, ``limit_loop``) and the measurement's tests,
+       phase_margin_sink, gain_margin_sink, phase_margin_leakage, gain_margin_leakage
+       (``sink_loop``), vclamp_step_overshoot and vclamp_step_ringing (``vclamp_step``, tested in
+       tests/test_step.py), vclamp_startup and monitor_rail_startup (``startup``).
    * - 6
      - Gate stress was read from operating points that converged only through ngspice's transient
        fallback.

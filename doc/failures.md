@@ -288,10 +288,39 @@ simulations at the corner named, run with `signoff sim`.
 
 - Seen: CI on abe0e62 read vfb_coupling -62.9 dB at fast on the extracted core, where the schematic
   with the capacitive divider reads -85.1 dB.
-- Cause: in the merged extraction the VFB route carries 25 fF to the OTA's tail node and 2.5 fF to VIN,
-  against the divider's 15 pF.
-- Fix: none yet. The VFB route in layout/ldo_core.py needs a shield or another track, and both
-  coupling rows stay on signoff/pending.
+- Cause: the VFB route's 25 fF to the OTA's tail node was worth 0.7 dB only. A copy of the fast run
+  with every VFB and VREF wiring capacitor removed still read -65.1 dB. The bias line VBP ran 2 mm
+  between FD and E, with 145 fF to FD and 45 fF to VSS, so it did not follow VIN at 1 MHz, and the
+  tail source and the follower's pull-up carried the ripple into the input pair. With VBP's
+  couplings moved to VIN the copy read -80.3 dB. Once VBP was shielded, VBN's 18 fF to VIN cost
+  another 3.2 dB.
+- Fix: in layout/ldo_core.py, VFB and VREF run between VSS guards over a VSS plate, VBP runs beside
+  VIN under the Metal5 VIN sheet with a Metal3 VIN plate below it, and the VBP and VBN drops are
+  shielded by VIN and VSS. `signoff sim signoff/mast_quiet.toml vfb_coupling --corner
+  typical,slow,fast` then read -85.1, -84.9 and -83.8 dB, and `psr --corner slow` rose to 58.6 dB at
+  1 MHz from 50.6 dB (extracted core).
+
+## Core PSR bench's operating point at slow
+
+- Seen: `signoff run signoff/ldo_core.toml` on the shielded layout gave psr_1mhz_core no value at
+  slow. Gmin and source stepping failed and the transient fallback ended with the output
+  unregulated.
+- Cause: benches/core_psr.sp had its own node set and no retry, and the operating point of the
+  previous layout solved by chance (the same netlist with its capacitor lines reversed failed too).
+- Fix: the bench uses the shared node set near regulation and retries from gmin stepping when the
+  first operating point misses regulation, as psr does. It then read 58.6 dB at slow.
+
+## Clamp loop under-damped when idle and cold
+
+- Seen: `signoff sim signoff/mast_quiet.toml vclamp_step --corner typical,slow,fast` (schematic,
+  20 nA step on VCL, idle, 3.6 V, -40 C) read a second lobe of 24.6, 25.1 and 23.5% of the first,
+  against 23.3% (a damping of 0.42, 45 degrees in a two-pole loop).
+- Cause: the PG loop is a Miller two-stage. Idle, XMP0 carries little more than the stack current,
+  so its pole on VCL's 15 pF sits close to the crossover that the mirror into PG and XCM set.
+  Doubling XCD made it worse (29.8% at slow).
+- Fix: XCM at 1 pF in place of 0.5 pF. The same command read 13.3 to 15.0% overshoot and 11.8 to
+  15.1% ringing, and vclamp_startup at slow with a 1 us ramp rose from 1.2 to 3.0 us against 5 us.
+
 ## Start-up times read as negative
 
 - Seen: in CI, vclamp_startup read -163 us and monitor_rail_startup -87 us for the 1 ms ramp.
