@@ -90,9 +90,16 @@ CWS sense 0 50f
 * trim comparator
 Xcompare vcl vlogic 0 vout vtarget clkh cmp_out comparator
 
+* start both regulators at regulation, as the iq bench does
+* The shared node set names the reference regulator's nodes and the split one's output, so the split
+* regulator's own nodes and the reference output are set here.
+.include $ROOT/benches/lib/near_regulation.sp
+.nodeset v(vout_ref)={vrange} v(e)={vdd-1.6} v(g)={vdd-0.85} v(vfb)=0.6 v(vcl)={min(vdd-0.05, 2.73)}
+.nodeset v(tsw)=0
+
 .option method=gear reltol=1e-4
 .control
-save v(vout) v(vout_ref) i(vsup) i(vsup_ref) i(vbias_ref) i(vbias)
+save v(vout) v(vout_ref) v(vtarget_ref) i(vsup) i(vsup_ref) i(vbias_ref) i(vbias)
 save i(vmeter_bias) i(vmeter_clamp) i(vmeter_monitor) i(vmeter_ota) i(vmeter_follower)
 save i(vmeter_pass) i(vmeter_iloop) i(vmeter_sink) i(vmeter_rail) i(vmeter_divider) i(vmeter_sense)
 tran 0.5u 400u
@@ -115,6 +122,17 @@ meas tran sense avg i(vmeter_sense) from=300u to=400u
 meas tran supply_swing pp i(vsup) from=300u to=400u
 meas tran vout_end find v(vout) at=400u
 meas tran vout_ref_end find v(vout_ref) at=400u
+meas tran vout_start find v(vout) at=300u
+meas tran vout_ref_start find v(vout_ref) at=300u
+
+* average only regulated, settled outputs
+let target = v(vtarget_ref)[0]
+let worst_err = 100 * max(max(abs(vout_start / target - 1), abs(vout_end / target - 1)), max(abs(vout_ref_start / target - 1), abs(vout_ref_end / target - 1)))
+echo "budget_iq: largest output error $&worst_err % from 300 to 400 us"
+if worst_err gt 1
+  echo "budget_iq: an output is not regulated while the currents are averaged"
+  quit 1
+end
 
 * convert and add up
 * The divider and sense currents are parts of the pass array's current, so they are printed but not added.
