@@ -32,7 +32,10 @@ Ccmp cmp_out 0 20f
 
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
 
-.option method=gear reltol=1e-4
+* Tighten the truncation-error step control (trtol 1, default 7), because with the default the
+* step ran at its 20 ns limit into a latch's regeneration and Newton never recovered (fast, -40 C,
+* at the select shifters' resolution near 1.7 V in and at a clock's falling edge).
+.option method=gear reltol=1e-4 trtol=1
 .control
 * save every node at a MOS terminal, from the expanded netlist
 listing e > listing.txt
