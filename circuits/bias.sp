@@ -18,14 +18,4 @@ XMN2 VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; W/L a tenth of the half u
 XMN3 VBPC VBN VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit, 2.5 uA
 XMP3 VBPC VBPC VIN VIN sg13_hv_pmos w=1u l=4u ng=1 ; W/L a tenth of the half unit, VBPC about VBP - 0.4 V
 
-* floor under VBN while IBIAS is missing
-* XMNF copies the stack's diode voltage onto VBN, which keeps VBN above 0.38 V and VBP at least
-* 0.42 V under VIN, so no mirror gate sits more than 3.3 V from its drain. Normal bias lifts VBN
-* above the floor and turns XMNF off. The floor stays under the IBIAS detector's threshold in
-* supply_monitor.
-XRF VIN FR VSS rhigh w=0.5u l=1700u ; 4.6 MOhm, about 0.4 uA at 3.0 V
-XMD1 FR FR FM VSS sg13_hv_nmos w=36u l=2u ng=2 ; 18 units, floor current a few tens of nA
-XMD2 FM FM VSS VSS sg13_hv_nmos w=36u l=2u ng=2
-XMNF VIN FR VBN VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit NMOS, off once IBIAS flows
-
 .ends bias

@@ -4,13 +4,11 @@
 
 * source follower
 XMF1 FD E G G sg13_hv_pmos w=60u l=0.45u ng=6 ; wide and short, moderate inversion at 50 uA for p_BO
-XMF2 FU VBP VIN VIN sg13_hv_pmos w=40u l=2u ng=10 ; ten unit PMOS, 50 uA pull-up
-XMFS G FS FU VIN sg13_hv_pmos w=20u l=0.45u ng=2 ; opened by the hold, so the pull-up cannot lift G off its hold level while the bias comes up
+XMF2 G VBP VIN VIN sg13_hv_pmos w=40u l=2u ng=10 ; ten unit PMOS, 50 uA pull-up
 
 * follower drain held a threshold above VSS, so E at VIN stays under 3.3 V to it
 XMF3 VSS VSS FD FD sg13_hv_pmos w=20u l=0.5u ng=2
 XMF4 FD VBP VIN VIN sg13_hv_pmos w=0.8u l=2u ng=1 ; 1 uA bleed keeps that level while the follower is off
-XMH5 FD HG VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1 ; about 2 uA during the hold, when the bias floor leaves the bleed at nanoamps and E can rise to VIN
 
 * hold gate drive, cascoded at VIN/2 so that no gate sees VIN
 XRM1 VIN HM VSS rhigh w=0.5u l=1015u ; 3 MOhm
@@ -22,18 +20,8 @@ XRH2 VIN HG VSS rhigh w=0.5u l=300u ; about 900 kOhm, holds the switches off
 XMC1 C1 C1 VIN VIN sg13_hv_pmos w=1u l=1u ng=1 ; two diode drops keep the switch Vsg near 1.8 V at 3.6 V
 XMC2 HG HG C1 C1 sg13_hv_pmos w=1u l=1u ng=1
 
-* hold level, one pass finger as a diode
-* G is held at this level, not at VIN, so with VOUT held at VSS the pass array's gate-drain voltage
-* stays under 3.3 V at 3.6 V in. The array then carries about 1200 times the diode's current.
-XMHD HD HD VIN VIN sg13_hv_pmos w=11u l=0.5u ng=1 ; about 2 uA, G 0.5 V under VIN at fast and 125 C
-XRHD HD HG VSS rhigh w=0.5u l=240u ; 650 kOhm across two clamp drops less one diode, so the current does not follow VIN
-
-* pull-up switch gate, VIN/2 while running and VIN during the hold
-XMI1 FS HG VIN VIN sg13_hv_pmos w=1u l=1u ng=1
-XRFS FS HM VSS rhigh w=0.5u l=1015u ; 3 MOhm
-
 * hold switches
-XMH2 G HG HD VIN sg13_hv_pmos w=20u l=0.5u ng=2 ; takes the pass gate to the hold level
+XMH2 G HG VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 ; takes the pass gate to VIN
 XMH3 HX HG VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
 XMH4 E E HX HX sg13_hv_pmos w=4u l=0.5u ng=1 ; one diode below VIN keeps the OTA NMOS cascode gate-drain under 3.3 V with the bias off
 

@@ -40,6 +40,6 @@ XRH2 VH VSS VSS rhigh w=0.5u l=1015u
 XMPC Y VH P P sg13_hv_pmos w=10u l=0.5u ng=2 ; own well, carries 50 uA with P under 2.4 V at 2.7 V in
 
 * cut-off pull-down, needs neither IBIAS nor VCL
-XMNH VOUT HOLD_B VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; about 20 Ohm, the pass array's 1 to 3 mA during the hold leaves under 70 mV
+XMNH VOUT HOLD_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ; 14 uA of leakage leaves under 20 mV
 
 .ends output_sink

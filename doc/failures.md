@@ -399,7 +399,36 @@ simulations at the corner named, run with `signoff sim`.
   VBN.
 - Cause: HOLD_B takes G to VIN while the output sink holds VOUT at VSS, and with no IBIAS, VBP sits at
   VIN and VBN at VSS.
-- Fix: none yet. On a hold-only deck (not kept), a 0.1 uA fallback bias into IBIAS under HOLD_B
-  brought every device but the pass array to 3.19 V at most, and a follower that sets G a diode below
-  VIN in hold gave 3.256 V steady and 3.318 V after the ramp, too little. nobias_output needs VOUT at
-  0.12 V or less, so the pass gate must be held a little on while the sink is made stronger.
+- Fix: none kept after four attempts, so both rows stay on signoff/pending. Each was run with
+  `signoff sim signoff/mast_quiet.toml stress --corner typical,slow,fast` on the extracted core.
+  1. On a hold-only deck (not kept), a 0.1 uA fallback bias into IBIAS under HOLD_B brought every
+     device but the pass array to 3.19 V at most, and a follower that sets G a diode below VIN in hold
+     gave 3.256 V steady and 3.318 V after the ramp.
+  2. A floor under VBN in bias (a diode stack fed from VIN through 4.6 MOhm, copied onto VBN by a
+     unit NMOS that IBIAS turns off), G held at one pass finger's diode under VIN (XMH2's source on
+     that diode), and XMNH widened to 200 um, so that it carries the array's 1 to 3 mA in the hold
+     with VOUT under 70 mV. This gave 3.48 V (typical, 125 C, VIN first), because the follower's
+     pull-up lifted G off the hold level as the bias came up.
+  3. A switch that opens the follower's pull-up during the hold, the hold current drawn from HG so
+     that it collapses with XMH2, and a 2 uA bleed on the follower's drain brought the pass array to
+     3.14 V and the mirrors under 3.3 V, and the worst device to iloop_gi's XMN2 (3.3156 V typical,
+     3.3335 V fast, 3.2831 V slow, 125 C, VIN first), whose drain NB is a PMOS diode within 0.27 V of
+     VIN while its gate sits near VOUT. nobias read 0.061 V at typical.
+  4. The same circuit left the operating points of other benches in other states: the iq bench
+     settled with the comparator's latch balanced and read 222 uA (98.9 uA with the latch set by an
+     initial condition), and ldo_core's core PSR bench at typical settled at VOUT 0.56 V with the
+     limiter engaged, through the gmin-stepping retry and through a transient power-up of 400 us as
+     well. Because that state was not shown to be a bench artefact rather than a state the circuit
+     can hold, the change was not kept. The next attempt needs a cascode or a bleed on iloop_gi's
+     diode loads for the hold, and a start-up check of the limiter's state beside the hold level.
+
+## Stress bench stall at fast and -40 C
+
+- Seen: CI on 614a9e8 gave gate_stress no figure at fast, -40 C, bias first, because the transient
+  stopped at 63.8 us (timestep too small).
+- Cause: with ngspice's default truncation-error control (trtol 7), the step ran at its 20 ns limit
+  into a latch's regeneration (the select shifters near 1.7 V in, and a clock's falling edge at
+  275 us), and Newton did not recover. A 10 ns step limit only moved the stall to 275 us.
+- Fix: the stress deck sets trtol=1, and the same run then reached its end. Each stress run takes
+  132 to 211 s on the loaded machine.
+
