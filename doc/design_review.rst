@@ -177,8 +177,10 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
        63.0 dB at 10 kHz. VFB then still carried -60.5 to -65.2 dB of the input at 1 MHz through
        the OTA input pair's gate capacitance (with the OTA's input buffered by an ideal source, the
        same slow run read -80.8 dB). A capacitive divider at the string's ratio (5 pF over 10 pF,
-       with 5 pF more switched in on the 1.2 V range) now holds VFB to -85.1 dB at worst (fast).
-       Twice those capacitors gave -91.1 dB, but a trim step then took 44 us to settle within
+       with 5 pF more switched in on the 1.2 V range) holds VFB to -85.1 dB at worst (fast) on the
+       schematic. On the drawn core the bias line VBP, which ran between FD and E, added its own
+       path through the tail source, and with VBP and VBN shielded by their quiet nets and VFB and
+       VREF run between VSS guards the extracted core reads -83.8 dB at fast. Twice those capacitors gave -91.1 dB, but a trim step then took 44 us to settle within
        0.1 mV, where the SAR leaves 10 us.
      - The project's rows psr_1mhz_own_supply and psr_10khz_own_supply (``psr`` at each corner's own
        input), and vfb_coupling and vfb_coupling_3v0 (``vfb_coupling``).
@@ -190,7 +192,8 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
        PMOS for a short), integrates on LIM with a 100 kOhm zero, and pulls E up through a sink on the
        OTA mirror's diode node. On the extracted core the short holds 61.2 mA at most steady and
        61.8 mA from 10 us (slow). Its own loop misses its margins on the extracted core (39.3 degrees,
-       4.5 dB), which stays open.
+       4.5 dB). Three retunes are recorded in the failure notes, and none met the margins without
+       costing the short or PSR at 10 kHz, so this stays open.
      - The project's rows short_steady and short_peak_after_10us (``short``, every corner), and
        phase_margin_limit and gain_margin_limit, listed on signoff/pending with their figures.
    * - 3
@@ -229,8 +232,11 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - lifetime of the part
      - The stress bench runs from zero (uic) over a power-up in both orders and a run at 3.6 V, and
        reads every MOS terminal from the saved nodes of the expanded listing. It shows the pass array
-       at 3.600 V from gate to drain while HOLD_B holds the regulator with VIN first, which is not
-       fixed yet.
+       at 3.600 V from gate to drain while HOLD_B holds the regulator with VIN first. Four attempts
+       at the hold are recorded in the failure notes. The best held every device but iloop_gi's
+       XMN2 under 3.3 V (3.3335 V at fast, 125 C) and was not kept, because other benches' operating
+       points then settled in a limiting state. The stall at fast and -40 C was ngspice's step
+       control in a latch's regeneration, mended with trtol=1 in the deck.
      - The project's rows gate_stress and hold_gate_stress (``stress``), listed on signoff/pending
        with their figures.
    * - 7
