@@ -63,34 +63,34 @@ kept. The other blocks are simulated from their schematics. No figure comes from
 which is not built. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff,
 3.6 V, 125 C), and "worst" is the worst corner and condition of each row.
 
-Every figure below comes from `signoff run` in a clean clone of commit abe0e62 (.ci/run with an
-empty HOME), except the trim figures, which come from the same run on commit 614a9e8, whose only change to a bench
-is a wider regulation check in the trim bench (abe0e62's check refused 8 of the 60 trim runs). The VFB row on the
-schematic comes from `signoff sim signoff/mast_quiet.toml vfb_coupling --schematic --corner
-typical,slow,fast` on the same circuits.
+Every figure below comes from `signoff run` in a clean clone of commit 803b73d (.ci/run with an
+empty HOME). That run ended with CI failing, because 5 of the 60 trim runs and the short bench's slow
+run found no operating point on the shielded core's extraction; those rows are now on
+signoff/pending with their figures, and the commits since change only pending reasons and documents.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| PSR at 1 MHz, core alone (ldo_core.toml) | ≥ 40 dB | 50.6 dB | slow | extracted | met |
-| PSR at 1 MHz, 20 mA, 1.8 V, 3.0 V in | ≥ 40 dB | 50.6 dB | slow | extracted | met |
-| PSR at 10 kHz, same bench | ≥ 55 dB | 60.9 dB | fast | extracted | met |
-| PSR at 1 MHz, stretch | ≥ 50 dB | 50.6 dB | slow | extracted | met |
-| PSR at 1 MHz and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 50.7, 62.9 dB | slow; typical | extracted | met |
-| VFB against VIN at 1 MHz, VOUT held (own row) | ≤ -80 dB | -62.9 dB | fast | extracted | unmet, pending |
-| same, schematic | ≤ -80 dB | -85.1 dB | fast | schematic | met |
-| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.3 deg | fast, 20 mA, 1.8 V | extracted | met |
-| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 66.6 deg | fast, 20 mA, 1.8 V, 200 mOhm | extracted | met |
-| V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 21.4, 14.7 dB | slow 1.2 V; fast 1.8 V | extracted | met |
-| loops at mid loads, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 56.5 deg, 23.9 dB | slow, 1 to 3 mA | extracted | met |
-| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 40.3 mV | fast, 10 mOhm | extracted | met |
+| PSR at 1 MHz, core alone (ldo_core.toml) | ≥ 40 dB | 58.6 dB | slow | extracted | met |
+| PSR at 1 MHz, 20 mA, 1.8 V, 3.0 V in | ≥ 40 dB | 58.6 dB | slow | extracted | met |
+| PSR at 10 kHz, same bench | ≥ 55 dB | 61.0 dB | fast | extracted | met |
+| PSR at 1 MHz, stretch | ≥ 50 dB | 59.2 dB | typical | extracted | met |
+| PSR at 1 MHz and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 58.8, 63.4 dB | slow; typical | extracted | met |
+| VFB against VIN at 1 MHz, VOUT held, 3.0 V and own input (own rows) | ≤ -80 dB | -83.8 dB | fast | extracted | met |
+| V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.1 deg | fast, 20 mA, 1.8 V | extracted | met |
+| I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 67.4 deg | fast, 20 mA, 1.8 V, 200 mOhm | extracted | met |
+| V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 20.8, 15.4 dB | slow 1.2 V; fast 1.8 V | extracted | met |
+| loops at mid loads, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 55.4 deg, 23.3 dB | slow, 1 to 3 mA | extracted | met |
+| load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 40.4 mV | fast, 10 mOhm | extracted | met |
 | dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | extracted | met |
-| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 61.8 mA | slow | extracted | met |
-| short, steady input current (own row) | ≤ 66 mA | 61.2 mA | slow | extracted | met |
-| current-limit loop, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 39.3 deg, 4.5 dB | fast short; slow 80 mA | extracted | unmet, pending |
-| I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 81.4 deg, 18.1 dB | fast, 1.2 V | extracted | met |
+| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 59.7 mA | typical | extracted | slow run voided, pending |
+| short, steady input current (own row) | ≤ 66 mA | 59.5 mA | typical | extracted | slow run voided, pending |
+| current-limit loop, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 41.2 deg, 6.1 dB | fast short; slow 80 mA | extracted | unmet, pending |
+| I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 85.6 deg, 24.8 dB | fast, 1.2 V | extracted | met |
+| leakage sink loop and the whole no-load loop, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.5 dB | slow, 125 C, 1.2 V | extracted | met |
+| VCL after a 20 nA step, lobe ratios (own rows) | ≤ 23.3% | 15.0%, 15.1% | slow, -40 C, 3.6 V | schematic | met |
 | return from the second DC solutions (own row) | ±1.5% | -0.57% | fast | extracted | met |
-| VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 1.2, 17.2, 106 us | slow, 1 us ramp | schematic | met |
-| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | met |
+| VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 3.0, 17.2, 106 us | slow, 1 us ramp | schematic | met |
+| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | 5 runs voided, pending |
 | error before trim, same samples (stretch) | | -3.35 to +3.47% | typical | extracted | printed |
 | quiescent current, no load | ≤ 120 uA | 99.4 uA | typical | extracted | met |
 | error with no load at 125 C | ±1.5% | +1.00% | fast, 1.2 V | extracted | met |
@@ -103,32 +103,38 @@ typical,slow,fast` on the same circuits.
 | model against transistors, PSR at 1 MHz | ±3 dB | none | | | not built, pending |
 | SAR bench, reset test, OpenROAD flow | | none | | | not built, pending |
 
-The whole CI run took 1417 s on 8 cores, and 1222 s on commit 614a9e8. The bench times of signoff/mast_quiet.toml in that run,
+The trim figures are the 60 printed by the bench, 5 of which came from its power-up fallback after
+the first operating point failed, and which signoff therefore does not count.
+
+The whole CI run took 1817 s on 8 cores. The bench times of signoff/mast_quiet.toml in that run,
 from `python3 doc/bench_times.py`, summed over each bench's runs:
 
 | Bench | Runs | Run time, summed (min) | Longest run (min) |
 |---|---|---|---|
-| dropout | 2 | 4.9 | 4.4 |
-| iq | 1 | 0.2 | 0.2 |
+| dropout | 2 | 8.2 | 7.8 |
+| iq | 1 | 0.3 | 0.3 |
 | junctions | 1 | 0.0 | 0.0 |
-| leakage | 6 | 1.5 | 0.3 |
-| limit_loop | 24 | 8.3 | 0.5 |
-| load_step | 6 | 8.4 | 2.7 |
-| loop | 60 | 10.2 | 0.2 |
-| nobias | 3 | 0.5 | 0.2 |
-| powerup | 6 | 20.3 | 3.5 |
-| psr | 6 | 1.7 | 0.6 |
-| second_state | 6 | 3.4 | 0.6 |
-| short | 3 | 2.4 | 0.8 |
-| startup | 6 | 0.4 | 0.1 |
-| stress | 12 | 27.3 | 2.6 |
-| system | 3 | 47.0 | 15.7 |
-| trim | 60 | 60.4 | 3.7 |
-| vfb_coupling | 6 | 2.1 | 0.8 |
+| leakage | 6 | 1.7 | 0.3 |
+| limit_loop | 24 | 9.0 | 0.5 |
+| load_step | 6 | 10.1 | 3.3 |
+| loop | 60 | 13.2 | 0.4 |
+| nobias | 3 | 0.7 | 0.2 |
+| powerup | 6 | 19.9 | 3.5 |
+| psr | 6 | 2.2 | 0.9 |
+| second_state | 6 | 4.2 | 0.8 |
+| short | 3 | 2.4 | 0.9 |
+| sink_loop | 12 | 2.5 | 0.3 |
+| startup | 6 | 0.6 | 0.1 |
+| stress | 12 | 44.4 | 4.4 |
+| system | 3 | 58.5 | 19.6 |
+| trim | 60 | 78.6 | 4.7 |
+| vclamp_step | 3 | 1.0 | 0.4 |
+| vfb_coupling | 6 | 2.9 | 1.0 |
 
-The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 143 um
-(0.315 mm²), with the pass array in the middle and the sense finger at its centre. The extracted
-capacitance is 149 fF on E, 1.71 pF on G, of which 107 fF goes to VSS and 1.23 pF to VIN, and 198 fF
+The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 146 um
+(0.322 mm²), with the pass array in the middle and the sense finger at its centre. VFB and VREF run
+between VSS guards, and the bias lines VBP and VBN are shielded by VIN and VSS. The extracted
+capacitance is 169 fF on E, 1.83 pF on G, of which 97 fF goes to VSS and 1.29 pF to VIN, and 164 fF
 on SENSE, from `python3 layout/wire_caps.py`. The schematic's former estimates were 10 fF, 0.5 pF and
 50 fF, and the schematic no longer carries them, because the rows now simulate the extraction.
 
@@ -141,7 +147,7 @@ The plot shows the typical system run of an earlier design, on the core's schema
 
 ## Budgets
 
-The plan's estimates beside the measured figures, all from the schematic at the typical corner, on the tree of commit 63e361b, before the current limiter, the capacitive divider and the extracted core. On the current tree the budget_iq bench starts 1% high with no load, so the follower is off while it averages (6.1 uA against 52.4 uA), as the iq bench did before its node set, and its table is not refreshed until it starts at regulation.
+The plan's estimates beside the measured figures, all from the schematic at the typical corner, on the tree of commit 63e361b, before the current limiter, the capacitive divider and the extracted core. On the current tree the budget_iq bench's two regulators start 1% high with no load, where the follower is off, and the bench now stops without a budget when an output is not regulated, so this table is not refreshed yet.
 Idle current comes from `signoff sim signoff/mast_quiet.toml budget_iq --corner typical` (no load,
 1.8 V range, code 16, clock stopped), the loop figures from
 `signoff sim signoff/mast_quiet.toml budget_core --corner typical --at iload=0.0001,0.02`, and the

@@ -437,11 +437,12 @@ simulations at the corner named, run with `signoff sim`.
 - Seen: in CI on 803b73d, the first with VFB and the bias lines shielded in the drawn core, 5 of the
   60 trim runs and the short bench at slow found no operating point (gmin stepping, source stepping
   and ngspice's transient fallback all failed), so signoff voided them.
-- Cause: the whole regulator's operating point on the extracted core is chaotic rather than wrong.
-  Op-only copies of the 60 trim decks solved 58 to 59 of the 60 with the limiter's or VCL's node set
-  dropped, but failed other samples and left some outputs at 0.69 V, and the short bench with the
-  shared node set near regulation solved at slow but failed at typical. The extraction's 488
-  wiring capacitors change Newton's path with every layout change.
+- Cause: the whole regulator's operating point on the extracted core depends on Newton's path
+  rather than on the circuit. In op-only copies of the trim decks, dropping the limiter's node set
+  solved four of the five failing samples, but of the first 47 samples so tried two failed and 22
+  settled away from regulation (some outputs near 0.7 V), and the short bench with the shared node
+  set near regulation solved at slow but failed at typical. The extraction's 488 wiring
+  capacitors change that path with every layout change.
 - Fix: none yet. The three rows are on signoff/pending with their figures. A start that does not
   depend on Newton's search near regulation is needed, for example one shared power-up to
   regulation whose final state every bench then loads, at a cost in CI time that has to be found
