@@ -65,8 +65,9 @@ which is not built. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, 
 
 Every figure below comes from `signoff run` in a clean clone of commit 803b73d (.ci/run with an
 empty HOME). That run ended with CI failing, because 5 of the 60 trim runs and the short bench's slow
-run found no operating point on the shielded core's extraction; those rows are now on
-signoff/pending with their figures, and the commits since change only pending reasons and documents.
+run found no operating point on the shielded core's extraction. The trim row is now on
+signoff/pending with its figures. The short bench now powers up from zero, and its figures come
+from `signoff sim signoff/mast_quiet.toml short --corner slow,typical,fast` on that change.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -82,8 +83,8 @@ signoff/pending with their figures, and the commits since change only pending re
 | loops at mid loads, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 55.4 deg, 23.3 dB | slow, 1 to 3 mA | extracted | met |
 | load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 40.4 mV | fast, 10 mOhm | extracted | met |
 | dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | extracted | met |
-| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 59.7 mA | typical | extracted | slow run voided, pending |
-| short, steady input current (own row) | ≤ 66 mA | 59.5 mA | typical | extracted | slow run voided, pending |
+| short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 61.4 mA | slow | extracted | met |
+| short, steady input current (own row) | ≤ 66 mA | 61.2 mA | slow | extracted | met |
 | current-limit loop, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 41.2 deg, 6.1 dB | fast short; slow 80 mA | extracted | unmet, pending |
 | I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 85.6 deg, 24.8 dB | fast, 1.2 V | extracted | met |
 | leakage sink loop and the whole no-load loop, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.5 dB | slow, 125 C, 1.2 V | extracted | met |

@@ -443,7 +443,11 @@ simulations at the corner named, run with `signoff sim`.
   settled away from regulation (some outputs near 0.7 V), and the short bench with the shared node
   set near regulation solved at slow but failed at typical. The extraction's 488 wiring
   capacitors change that path with every layout change.
-- Fix: none yet. The three rows are on signoff/pending with their figures. A start that does not
-  depend on Newton's search near regulation is needed, for example one shared power-up to
-  regulation whose final state every bench then loads, at a cost in CI time that has to be found
-  elsewhere.
+- Fix: the short bench now powers up from zero (input and bias ramped over 50 us, the short at
+  250 us), whose first operating point has every supply at zero. `signoff sim
+  signoff/mast_quiet.toml short --corner slow,typical,fast` then read 61.2 mA steady and 61.4 mA
+  from 10 us at slow, each run taking 2.7 min against 0.9 min. The trim bench is not mended: started
+  from zero every time, its 60 runs would cost about two more hours of CPU time in CI, so trim_error
+  is on signoff/pending with its figures. A start that does not depend on Newton's search near
+  regulation and costs little, for example one shared power-up whose final state every run then
+  loads, is still needed.
