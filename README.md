@@ -67,7 +67,7 @@ Every figure below comes from `signoff run` in a clean clone of commit 803b73d (
 empty HOME). That run ended with CI failing, because 5 of the 60 trim runs and the short bench's slow
 run found no operating point on the shielded core's extraction. The trim row is now on
 signoff/pending with its figures. The short bench now powers up from zero, and its figures come
-from `signoff sim signoff/mast_quiet.toml short --corner slow,typical,fast` on that change.
+from CI on commit 8ed4938, which read the same 61.2 and 61.4 mA at slow.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -107,30 +107,33 @@ from `signoff sim signoff/mast_quiet.toml short --corner slow,typical,fast` on t
 The trim figures are the 60 printed by the bench, 5 of which came from its power-up fallback after
 the first operating point failed, and which signoff therefore does not count.
 
-The whole CI run took 1817 s on 8 cores. The bench times of signoff/mast_quiet.toml in that run,
-from `python3 doc/bench_times.py`, summed over each bench's runs:
+The whole CI run took 1817 s on 8 cores on commit 803b73d, and 2144 s on commit 8ed4938, whose
+short bench powers up from zero; that run ended with exit 0, ldo_core at SIGNOFF PASS and mast_quiet
+at SIGNOFF OPEN with only rows of signoff/pending failing, and it is over the 30 minutes that CI aims
+at. The bench times of signoff/mast_quiet.toml in the run on 8ed4938, from
+`python3 doc/bench_times.py`, summed over each bench's runs:
 
 | Bench | Runs | Run time, summed (min) | Longest run (min) |
 |---|---|---|---|
-| dropout | 2 | 8.2 | 7.8 |
+| dropout | 2 | 9.9 | 9.2 |
 | iq | 1 | 0.3 | 0.3 |
 | junctions | 1 | 0.0 | 0.0 |
-| leakage | 6 | 1.7 | 0.3 |
-| limit_loop | 24 | 9.0 | 0.5 |
-| load_step | 6 | 10.1 | 3.3 |
-| loop | 60 | 13.2 | 0.4 |
-| nobias | 3 | 0.7 | 0.2 |
-| powerup | 6 | 19.9 | 3.5 |
-| psr | 6 | 2.2 | 0.9 |
-| second_state | 6 | 4.2 | 0.8 |
-| short | 3 | 2.4 | 0.9 |
-| sink_loop | 12 | 2.5 | 0.3 |
-| startup | 6 | 0.6 | 0.1 |
-| stress | 12 | 44.4 | 4.4 |
-| system | 3 | 58.5 | 19.6 |
-| trim | 60 | 78.6 | 4.7 |
-| vclamp_step | 3 | 1.0 | 0.4 |
-| vfb_coupling | 6 | 2.9 | 1.0 |
+| leakage | 6 | 1.8 | 0.3 |
+| limit_loop | 24 | 11.1 | 0.7 |
+| load_step | 6 | 21.4 | 5.9 |
+| loop | 60 | 16.9 | 0.6 |
+| nobias | 3 | 0.5 | 0.2 |
+| powerup | 6 | 31.3 | 5.3 |
+| psr | 6 | 2.6 | 1.2 |
+| second_state | 6 | 4.5 | 0.8 |
+| short | 3 | 11.2 | 3.8 |
+| sink_loop | 12 | 2.6 | 0.3 |
+| startup | 6 | 0.9 | 0.2 |
+| stress | 12 | 45.7 | 5.1 |
+| system | 3 | 66.4 | 22.3 |
+| trim | 60 | 75.2 | 3.5 |
+| vclamp_step | 3 | 1.6 | 0.6 |
+| vfb_coupling | 6 | 2.2 | 0.9 |
 
 The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 146 um
 (0.322 mm²), with the pass array in the middle and the sense finger at its centre. VFB and VREF run
