@@ -37,7 +37,7 @@ echo "detector_ua = $&iq"
 echo "ref_below_vin_v = $&refdrop"
 
 * sink against VFB
-dc vfb 0.594 0.63 0.0005
+dc vfb 0.594 0.633 0.0005
 let over = (v(vfb)/0.6 - 1)*100
 let sink = -i(vout)
 meas dc thr_ovs find over when sink=1m > /dev/null

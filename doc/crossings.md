@@ -15,65 +15,52 @@ part of CI.
 
 ## Results
 
-Every figure is from the schematic (the core with its estimated wire loads), from one `make crossings
-JOBS=2` run on the tree of commit 63e361b, with the psr deck as it was before its VCL node set was
-changed. The core's benches ran at 20 mA in the 1.8 V range with 10 mOhm ESR, and psr and
+Every figure is from one `make crossings JOBS=8` run on the circuits of commit 8ed4938, with the
+core simulated from its merged extraction and the other blocks from their schematics. output_sink_dc
+comes from a second run of `signoff sim crossings/crossings.toml output_sink_dc` with the deck's VFB
+sweep taken to 0.633 V, because the first stopped at exactly 5% over and its 5% figure failed at
+every crossing. The core's benches ran at 20 mA in the 1.8 V range with 10 mOhm ESR, and psr and
 vfb_coupling also at the corner's own input. A row's limit is the specification's or the project's.
 
 | Bench and figure | Limit | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
-| psr, 1 MHz at 3.0 V (dB) | ≥ 40 | no operating point | 59.5 | 56.7 | 54.6 |
-| psr, 10 kHz at 3.0 V (dB) | ≥ 55 | no operating point | 61.2 | 64.9 | 64.8 |
-| psr, 1 MHz at own input (dB) | ≥ 40 | no operating point | 59.4 | 56.7 | 54.4 |
-| psr, 10 kHz at own input (dB) | ≥ 55 | no operating point | 59.5 | 60.4 | 68.0 |
-| loop, V-loop phase margin (deg) | ≥ 45 | 74.9 | 61.5 | 72.8 | 72.6 |
-| loop, V-loop gain margin (dB) | ≥ 10 | 20.2 | 28.7 | 24.3 | 25.5 |
-| loop, I-loop phase margin (deg) | ≥ 45 | 71.6 | 61.9 | 64.9 | 66.7 |
-| loop, I-loop gain margin (dB) | ≥ 10 | 21.6 | 17.1 | 18.7 | 19.2 |
-| load_step, undershoot (mV) | ≤ 80 | 17.9 | 39.5 | 21.4 | 33.9 |
-| vfb_coupling at own input (dB) | ≤ -80 | no operating point | -64.5 | -63.8 | -61.8 |
-| vfb_coupling at 3.0 V (dB) | ≤ -80 | no operating point | -65.2 | -64.6 | -62.0 |
-| leakage, 1.2 V range at 125 C (%) | ±1.5 | +0.84 | +0.98 | +1.09 | +0.57 |
-| leakage, 1.8 V range at 125 C (%) | ±1.5 | +0.69 | +0.94 | +0.98 | +0.55 |
-| iq, no load (uA) | ≤ 120 at typical | 103.1 | 88.9 | 49.0 | 97.7 |
-| powerup, peak VOUT, input first (V) | ≤ 1.32 | 1.215 | 1.218 | 1.238 | 1.220 |
-| powerup, peak VOUT, VLOGIC first (V) | ≤ 1.32 | 1.215 | 1.218 | 1.238 | not finished |
+| psr, 1 MHz at 3.0 V (dB) | ≥ 40 | 58.6 | 60.0 | 57.0 | 62.6 |
+| psr, 10 kHz at 3.0 V (dB) | ≥ 55 | 63.8 | 61.0 | 64.3 | 64.5 |
+| psr, 1 MHz at own input (dB) | ≥ 40 | 58.5 | 60.0 | 57.1 | 62.4 |
+| psr, 10 kHz at own input (dB) | ≥ 55 | 69.2 | 59.4 | 60.8 | 63.6 |
+| loop, V-loop phase margin (deg) | ≥ 45 | 75.1 | 61.1 | 72.4 | 72.3 |
+| loop, V-loop gain margin (dB) | ≥ 10 | 24.7 | 29.4 | 27.0 | 27.5 |
+| loop, I-loop phase margin (deg) | ≥ 45 | 78.1 | 68.4 | 72.6 | 72.1 |
+| loop, I-loop gain margin (dB) | ≥ 10 | 14.9 | 15.5 | 19.6 | 19.1 |
+| load_step, undershoot (mV) | ≤ 80 | 38.3 | 40.4 | 21.8 | 34.6 |
+| vfb_coupling at own input (dB) | ≤ -80 | -87.2 | -83.0 | -85.3 | -85.4 |
+| vfb_coupling at 3.0 V (dB) | ≤ -80 | -84.9 | -83.8 | -83.9 | -85.4 |
+| leakage, 1.2 V range at 125 C (%) | ±1.5 | +0.76 | +0.99 | +1.09 | +0.57 |
+| leakage, 1.8 V range at 125 C (%) | ±1.5 | +0.69 | +0.94 | +0.98 | +0.56 |
+| iq, no load (uA) | ≤ 120 at typical | 100.2 | 86.0 | no figure | 94.6 |
+| powerup, peak VOUT, input first (V) | ≤ 1.32 | 1.215 | 1.223 | 1.229 | 1.221 |
+| powerup, peak VOUT, VLOGIC first (V) | ≤ 1.32 | 1.215 | 1.223 | 1.229 | 1.221 |
+| startup, VCL at 95% after a 1 us ramp (us) | ≤ 5 | 0.04 | 0.56 | 1.33 | 0 |
+| startup, monitor rail at 95% (us) | ≤ 50 | 11.9 | 6.3 | 9.8 | 8.5 |
+| startup, select rail at 95% (us) | ≤ 200 | 103.0 | 37.0 | 54.1 | 66.9 |
+| vclamp_load, VCL at 3.6 V in (V) | | 2.918 | 2.869 | 3.132 | 2.520 |
+| vclamp_load, droop under the load pulse (mV) | | 430 | 521 | 469 | 431 |
+| level_shifter_tran, fall delay (ns) | | 7.41 | 7.78 | 7.21 | 8.00 |
+| comparator_decide, all four decisions right | 1 | 1 | 1 | 1 | 1 |
+| output_sink_dc, overshoot threshold (% over) | | 3.77 | 2.81 | 3.02 | 3.49 |
+| output_sink_dc, idle sink (nA) | | 24 | 461 | 17 | 420 |
+| output_sink_dc, sink at 5% over (mA) | | 6.7 | 8.4 | 6.0 | 8.5 |
+| supply_monitor_dc, IBIAS threshold rising (uA) | | 0.115 | 0.095 | 0.095 | 0.105 |
+| supply_monitor_dc, VLOGIC threshold rising (V) | | 0.685 | 0.413 | 0.679 | 0.423 |
 
 ## Findings
 
-- At slow_cold_high the whole regulator found no operating point in the psr and vfb_coupling decks,
-  so neither has a figure there. The psr deck's VCL node set has since been moved to the clamp's
-  level, which mended the same failure at the typical corner, and this crossing has not been run
-  again with it. It stays listed on signoff/pending as crossings.
-- vfb_coupling misses -80 dB at every crossing, as at the signoff corners. The cause is the same,
-  coupling through the OTA input pair, and the rows stay on signoff/pending.
-- Idle current at ss_passives_bcs is 49.0 uA, half of the other corners, although the bias comes
-  from the bench's 5 uA at every corner. This reading has not been explained yet and is listed on
-  signoff/pending under crossings.
-- Every other figure holds its limit at every crossing.
-
-## Block benches on the current circuits
-
-These figures are from the schematic, from one run of `signoff sim crossings/crossings.toml startup
-vclamp_load level_shifter_tran comparator_decide --corner
-slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs -j 2` on the tree of commit 4c81b78
-(these blocks have not changed since). Times are from the end of a 1 us input ramp, and a rail that
-reached its level during the ramp counts as 0 us.
-
-| Bench and figure | Limit | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
-|---|---|---|---|---|---|
-| startup, VCL at 95% (us) | ≤ 5 | 0 | 0.06 | 0.44 | 0 |
-| startup, monitor rail at 95% (us) | ≤ 50 | 11.9 | 6.3 | 9.8 | 8.5 |
-| startup, select rail at 95% (us) | ≤ 200 | 103.1 | 36.9 | 53.8 | 67.4 |
-| vclamp_load, VCL at 3.6 V in (V) | | 2.918 | 2.869 | 3.132 | 2.520 |
-| vclamp_load, droop under the load pulse (mV) | | 430 | 522 | 470 | 432 |
-| level_shifter_tran, fall delay (ns) | | 7.41 | 7.78 | 7.21 | 8.00 |
-| comparator_decide, all four decisions right | 1 | 1 | 1 | 1 | 1 |
-| comparator_decide, slowest decision (ns) | | 10.3 | 12.8 | 9.7 | 12.9 |
-
-Every start-up row holds at every crossing, and the comparator decides right at each. VCL reaches
-3.13 V at ss_passives_bcs with 3.6 V in, the highest of the crossings.
-
-The core's benches, leakage, iq and powerup above were run before the current limiter, the
-capacitive divider and the extracted core, and output_sink_dc and supply_monitor_dc have not been run
-at the crossings. They stay open on signoff/pending under crossings.
+- Every row with a limit holds it at every crossing, except that iq has no figure at
+  ss_passives_bcs: with no load its output sat 1.42% high at 300 us and 1.40% at 400 us, so the
+  bench refuses to average, as it must. With no load the output leaves a high start only through
+  the sink, which trips at about 3% over, so the reading is a start that did not reach regulation
+  rather than a measured current. It stays listed on signoff/pending under crossings.
+- The operating points that failed at slow_cold_high on the schematic core of commit 63e361b solved
+  on the extracted core, and vfb_coupling now meets -80 dB at every crossing.
+- The idle sink current is 0.42 to 0.46 uA at the fast crossings, where the detector's threshold
+  sits closest to the OTA's output level; it is part of the quiescent current.
