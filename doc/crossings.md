@@ -62,5 +62,5 @@ vfb_coupling also at the corner's own input. A row's limit is the specification'
   rather than a measured current. It stays listed on signoff/pending under crossings.
 - The operating points that failed at slow_cold_high on the schematic core of commit 63e361b solved
   on the extracted core, and vfb_coupling now meets -80 dB at every crossing.
-- The idle sink current is 0.42 to 0.46 uA at the fast crossings, where the detector's threshold
-  sits closest to the OTA's output level; it is part of the quiescent current.
+- The idle sink current is 0.42 to 0.46 uA at the two fast crossings (125 C), against 17 to 24 nA
+  at the cold ones, and it is part of the quiescent current.
