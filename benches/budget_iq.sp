@@ -38,6 +38,10 @@ Rtrim3 t3_src trim3 1k
 Rtrim4 t4_src trim4 1k
 Rclk clk_src cmp_clk 1k
 
+* bleeds ramped off, as in the iq bench
+Ibleed vout 0 pwl(0 1m 100u 1m 700u 0)
+Ibleed_ref vout_ref 0 pwl(0 1m 100u 1m 700u 0)
+
 * output capacitor
 Cout vout cout_esr 1u
 Resr cout_esr cout_esl {esr}
@@ -91,44 +95,50 @@ CWS sense 0 50f
 Xcompare vcl vlogic 0 vout vtarget clkh cmp_out comparator
 
 * start both regulators at regulation, as the iq bench does
-* The shared node set names the reference regulator's nodes and the split one's output, so the split
-* regulator's own nodes and the reference output are set here.
+* The shared start names the reference regulator's nodes and the split one's output, so the split
+* regulator's own nodes and the reference output are set here. Their joint operating point fails
+* gmin and source stepping, and ngspice's transient fallback left both outputs 1% high, where no load
+* leaves only the divider to pull them down (1.8184 V at 300 us, typical), so the first point holds
+* both outputs and both comparators' latches as the iq bench does.
 .include $ROOT/benches/lib/near_regulation.sp
 .nodeset v(vout_ref)={vrange} v(e)={vdd-1.6} v(g)={vdd-0.85} v(vfb)=0.6 v(vcl)={min(vdd-0.05, 2.73)}
 .nodeset v(tsw)=0
+
+.ic v(vout)={vrange} v(vout_ref)={vrange} v(xboard.xdut.xcompare.q)=0 v(xcompare.q)=0
 
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(vout_ref) v(vtarget_ref) i(vsup) i(vsup_ref) i(vbias_ref) i(vbias)
 save i(vmeter_bias) i(vmeter_clamp) i(vmeter_monitor) i(vmeter_ota) i(vmeter_follower)
 save i(vmeter_pass) i(vmeter_iloop) i(vmeter_sink) i(vmeter_rail) i(vmeter_divider) i(vmeter_sense)
-tran 0.5u 400u
+* averaged over the last 100 us of 1.2 ms, as in the iq bench, once the outputs have crept to their level
+tran 0.5u 1.2m
 
 * average the last 100 us
-meas tran supply_ref avg i(vsup_ref) from=300u to=400u
-meas tran bias_ref avg i(vbias_ref) from=300u to=400u
-meas tran ibias avg i(vbias) from=300u to=400u
-meas tran bias avg i(vmeter_bias) from=300u to=400u
-meas tran clamp avg i(vmeter_clamp) from=300u to=400u
-meas tran monitor avg i(vmeter_monitor) from=300u to=400u
-meas tran ota avg i(vmeter_ota) from=300u to=400u
-meas tran follower avg i(vmeter_follower) from=300u to=400u
-meas tran pass avg i(vmeter_pass) from=300u to=400u
-meas tran iloop avg i(vmeter_iloop) from=300u to=400u
-meas tran sink avg i(vmeter_sink) from=300u to=400u
-meas tran rail avg i(vmeter_rail) from=300u to=400u
-meas tran divider avg i(vmeter_divider) from=300u to=400u
-meas tran sense avg i(vmeter_sense) from=300u to=400u
-meas tran supply_swing pp i(vsup) from=300u to=400u
-meas tran vout_end find v(vout) at=400u
-meas tran vout_ref_end find v(vout_ref) at=400u
-meas tran vout_start find v(vout) at=300u
-meas tran vout_ref_start find v(vout_ref) at=300u
+meas tran supply_ref avg i(vsup_ref) from=1.1m to=1.2m
+meas tran bias_ref avg i(vbias_ref) from=1.1m to=1.2m
+meas tran ibias avg i(vbias) from=1.1m to=1.2m
+meas tran bias avg i(vmeter_bias) from=1.1m to=1.2m
+meas tran clamp avg i(vmeter_clamp) from=1.1m to=1.2m
+meas tran monitor avg i(vmeter_monitor) from=1.1m to=1.2m
+meas tran ota avg i(vmeter_ota) from=1.1m to=1.2m
+meas tran follower avg i(vmeter_follower) from=1.1m to=1.2m
+meas tran pass avg i(vmeter_pass) from=1.1m to=1.2m
+meas tran iloop avg i(vmeter_iloop) from=1.1m to=1.2m
+meas tran sink avg i(vmeter_sink) from=1.1m to=1.2m
+meas tran rail avg i(vmeter_rail) from=1.1m to=1.2m
+meas tran divider avg i(vmeter_divider) from=1.1m to=1.2m
+meas tran sense avg i(vmeter_sense) from=1.1m to=1.2m
+meas tran supply_swing pp i(vsup) from=1.1m to=1.2m
+meas tran vout_end find v(vout) at=1.2m
+meas tran vout_ref_end find v(vout_ref) at=1.2m
+meas tran vout_start find v(vout) at=1.1m
+meas tran vout_ref_start find v(vout_ref) at=1.1m
 
 * average only regulated, settled outputs
 let target = v(vtarget_ref)[0]
 let worst_err = 100 * max(max(abs(vout_start / target - 1), abs(vout_end / target - 1)), max(abs(vout_ref_start / target - 1), abs(vout_ref_end / target - 1)))
-echo "budget_iq: largest output error $&worst_err % from 300 to 400 us"
+echo "budget_iq: largest output error $&worst_err % from 1.1 to 1.2 ms"
 if worst_err gt 1
   echo "budget_iq: an output is not regulated while the currents are averaged"
   quit 1

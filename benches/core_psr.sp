@@ -20,24 +20,9 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * start near regulation
 .include $ROOT/benches/lib/near_regulation.sp
+.include $ROOT/benches/lib/regulated_op.sp
 
 .control
-op
-* A second operating point sits 3% high, where the output sink trips, so the check is 2%.
-let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-
-* retry from gmin stepping
-* On the shielded layout, slow fell back to a transient operating point that missed regulation.
-if regulated eq 0
-  echo "core_psr: operating point missed, retrying from gmin stepping"
-  option noopiter
-  op
-  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-end
-if regulated eq 0
-  echo "core_psr: output not regulated at the operating point"
-  quit 1
-end
 ac dec 40 10 100meg
 let h = v(vout) / v(xboard.vin)
 wrdata psr.txt h

@@ -67,8 +67,12 @@ Vlref lrs 0 dc 0
 RCL lrs lref 1e12
 
 * Start the operating point near regulation, because from zero it can stop silently
-* in a transient solution with the output at a rail
-.nodeset v(vout)={vrange} v(e)={vdd-1.6} v(xcore.g)={vdd-0.85}
+* in a transient solution with the output at a rail. The gate is set for the load: a square-law
+* pass device whose gate sits 0.85 V below VIN at 20 mA and 1.01 V below at 55 mA (typical, extracted
+* core), so that 0.61 V of it is the threshold. With the 20 mA level at 55 mA, Newton found the V
+* loop's operating point but not the same point again for its ac run at typical.
+.param vgate={vdd - 0.61 - 0.24 * sqrt(max(iload, 1e-4) / 0.02)}
+.nodeset v(vout)={vrange} v(e)={vdd-1.6} v(xcore.g)={vgate}
 
 .control
 set wr_singlescale

@@ -19,7 +19,7 @@ OFFSET_RANGE = 12e-3
 OFFSET_STEPS = 9
 SOURCE_RESISTANCE = 1e3
 
-# power-up, input first, then the logic rail; used where the operating point fails
+# power-up, input first, then the logic rail; used where the first point near regulation fails
 RAMP = 20e-6
 LOGIC_ON = 30e-6
 LOGIC_UP = 40e-6
@@ -30,9 +30,9 @@ FINE_STEP = 20e-9
 FINE_WINDOWS = [(0.0, RAMP + 2e-6), (LOGIC_ON, LOGIC_UP + 2e-6)]
 
 # code steps: code 16 first, then each code that the SAR visits for 40 us
-# The operating point mostly comes from ngspice's transient fallback, and after a power-up VFB still
-# sits 2.5 mV below its settled level at 100 us, so code 16 is held longer and judged over a longer
-# window. An eight-code jump settled to 0.1 mV in 26 us before the divider had its capacitors.
+# The first point holds a few nodes near regulation and then frees them, and after a power-up VFB
+# still sits 2.5 mV below its settled level at 100 us, so code 16 is held longer and judged over a
+# longer window. An eight-code jump settled to 0.1 mV in 26 us before the divider had its capacitors.
 FIRST_STEP = 150e-6
 FIRST_STEP_AFTER_POWER_UP = 200e-6
 FIRST_SETTLE_WINDOW = 20e-6
@@ -168,9 +168,12 @@ def write_deck(path, from_op, vdd, vlogic, vref, vtarget, **fields):
         supplies = (f"Vin vin_src 0 {vdd}\nRin vin_src vin 50m\nVlogic vlogic 0 {vlogic}\n"
                     f"Ibias vin ibias 5u\nVref vref_src 0 {vref:.9f}")
         select = f"Vsel sel_src 0 dc {sel}"
-        start = ("* start near regulation, with the comparator's latch reset\n"
-                 f".nodeset v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
-                 f".nodeset v(xldo.vfb)={vref:.6f} v(xldo.vcl)={min(vdd - 0.05, 2.73):g} v(xldo.xcompare.q)=0 "
+        # .ic without uic holds these nodes while ngspice solves the transient's first point, then frees
+        # them, so Newton's search does not start from the regulating state's neighbourhood alone: as
+        # node sets, 5 of 60 samples found no first point on the shielded core's extraction.
+        start = ("* held near regulation for the first point, with the comparator's latch reset\n"
+                 f".ic v(vout)={vtarget} v(xldo.e)={vdd - 1.6:g} v(xldo.xcore.g)={vdd - 0.85:g}\n"
+                 f".ic v(xldo.vfb)={vref:.6f} v(xldo.vcl)={min(vdd - 0.05, 2.73):g} v(xldo.xcompare.q)=0 "
                  f"v(xldo.xcompare.qb)={vdd - 0.1:g} v(xldo.xcore.tsw)=0")
     else:
         supplies = (f"Vin vin_src 0 {ramp(vdd, 0, RAMP)}\nRin vin_src vin 50m\n"

@@ -13,27 +13,12 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * start near regulation
 .include $ROOT/benches/lib/near_regulation.sp
+.include $ROOT/benches/lib/regulated_op.sp
 
 .control
 save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)
-op
-let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-
-* retry from gmin stepping
-* Retry only when the first operating point misses regulation. Newton's first try at slow and 3.0 V fell back to a transient operating point that left VSEL short of VCL.
-if op1.regulated eq 0
-  echo "vfb_coupling: operating point missed, retrying from gmin stepping"
-  option noopiter
-  op
-  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-end
 echo "vfb_coupling: VCL $&v(xboard.xdut.vcl) V, VSEL $&v(xboard.xdut.vsel) V"
-if regulated
-  echo "vfb_coupling: operating point regulated, ripple on the supply"
-else
-  echo "vfb_coupling: output not regulated at the operating point"
-  quit 1
-end
+echo "vfb_coupling: ripple on the supply"
 
 * ripple on the supply
 ac lin 1 1meg 1meg

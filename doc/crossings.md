@@ -21,6 +21,9 @@ comes from a second run of `signoff sim crossings/crossings.toml output_sink_dc`
 sweep taken to 0.633 V, because the first stopped at exactly 5% over and its 5% figure failed at
 every crossing. The core's benches ran at 20 mA in the 1.8 V range with 10 mOhm ESR, and psr and
 vfb_coupling also at the corner's own input. A row's limit is the specification's or the project's.
+The iq row comes from a later run, `signoff sim crossings/crossings.toml iq --corner
+slow_cold_high,fast_hot_low,ss_passives_bcs,ff_passives_wcs` on the same circuits with the bench's
+held start, bleed and longer window (failure notes, 'No-load benches from a held start').
 
 | Bench and figure | Limit | slow_cold_high | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
@@ -37,7 +40,7 @@ vfb_coupling also at the corner's own input. A row's limit is the specification'
 | vfb_coupling at 3.0 V (dB) | ≤ -80 | -84.9 | -83.8 | -83.9 | -85.4 |
 | leakage, 1.2 V range at 125 C (%) | ±1.5 | +0.76 | +0.99 | +1.09 | +0.57 |
 | leakage, 1.8 V range at 125 C (%) | ±1.5 | +0.69 | +0.94 | +0.98 | +0.56 |
-| iq, no load (uA) | ≤ 120 at typical | 100.2 | 86.0 | no figure | 94.6 |
+| iq, no load (uA) | ≤ 120 at typical | 100.2 | 87.9 | 98.1 | 94.6 |
 | powerup, peak VOUT, input first (V) | ≤ 1.32 | 1.215 | 1.223 | 1.229 | 1.221 |
 | powerup, peak VOUT, VLOGIC first (V) | ≤ 1.32 | 1.215 | 1.223 | 1.229 | 1.221 |
 | startup, VCL at 95% after a 1 us ramp (us) | ≤ 5 | 0.04 | 0.56 | 1.33 | 0 |
@@ -55,11 +58,11 @@ vfb_coupling also at the corner's own input. A row's limit is the specification'
 
 ## Findings
 
-- Every row with a limit holds it at every crossing, except that iq has no figure at
-  ss_passives_bcs: with no load its output sat 1.42% high at 300 us and 1.40% at 400 us, so the
-  bench refuses to average, as it must. With no load the output leaves a high start only through
-  the sink, which trips at about 3% over, so the reading is a start that did not reach regulation
-  rather than a measured current. It stays listed on signoff/pending under crossings.
+- Every row with a limit holds it at every crossing. The iq bench first had no figure at
+  ss_passives_bcs, where its operating point fell to a transient solution at 1.66 V and the output
+  then overshot to 1.4% high, which with no load comes down through the divider alone. Started with
+  the output and the comparator's latch held for the first point and a bleed ramped off, it reads
+  98.1 uA there.
 - The operating points that failed at slow_cold_high on the schematic core of commit 63e361b solved
   on the extracted core, and vfb_coupling now meets -80 dB at every crossing.
 - The idle sink current is 0.42 to 0.46 uA at the two fast crossings (125 C), against 17 to 24 nA

@@ -449,5 +449,42 @@ simulations at the corner named, run with `signoff sim`.
   from 10 us at slow, each run taking 2.7 min against 0.9 min. The trim bench is not mended: started
   from zero every time, its 60 runs would cost about two more hours of CPU time in CI, so trim_error
   is on signoff/pending with its figures. A start that does not depend on Newton's search near
-  regulation and costs little, for example one shared power-up whose final state every run then
-  loads, is still needed.
+  regulation and costs little was still needed.
+- Fix of the trim bench: its first attempt now holds the same nodes near regulation with .ic instead
+  of .nodeset, so ngspice solves the transient's first point with them held and then frees them.
+  `signoff sim signoff/mast_quiet.toml trim --corner typical` then gave all 60 runs without a
+  power-up from zero, errors after trim from -0.380 to +0.051%, in 53 CPU-minutes against 75. The
+  five samples that had failed settled within 0.2 mV of what their power-ups had measured.
+
+## No-load benches from a held start
+
+- Seen: with the trim bench's held start copied into the shared start near regulation, the iq bench
+  read 53.6 uA at typical with VOUT 1% high, 243.9 uA at the slow_cold_high crossing, and no first
+  point at slow, and the load step at typical started 0.9% high (`signoff sim` of iq, budget_iq and
+  load_step, and of iq on crossings/crossings.toml).
+- Cause: three separate ones. E and G held at their 20 mA levels start the pass device at 20 mA,
+  and with no load an output that starts high comes down through the divider alone (about 1 mV in
+  200 us). VFB held with VOUT opens the loop for the first point. And with the comparator's clock
+  stopped, its latch was solved balanced (both outputs at 1.33 V), which held for 1.2 ms and drew
+  144 uA from VCL, so VCL sat 0.1 V low. Each held node that cured one corner broke another.
+- Fix: the shared start near regulation keeps its node sets alone, so load_step and the
+  small-signal benches are as before. The iq and budget_iq benches hold only the output and the
+  comparator's latch (q low), start with a 1 mA bleed that ramps off from 100 to 700 us, so that the
+  output reaches its no-load level from below, and average from 1.1 to 1.2 ms less the current into
+  the output capacitor. iq then read 99.6, 96.4 and 90.5 uA at typical, slow and fast, and 100.2,
+  87.9, 98.1 and 94.6 uA at the four crossings, ss_passives_bcs included, where the bench had no
+  figure before (schematic blocks, extracted core). budget_iq prints again, 99.69 uA in its blocks
+  against 99.69 uA for the whole regulator at typical.
+
+## Loop bench at 55 mA
+
+- Seen: `signoff sim signoff/mast_quiet.toml loop --corner typical --at iload=0.055` gave no value in
+  three of four runs. The bench's op converged, but the V loop's ac run, which solves its own
+  operating point, failed gmin and source stepping and the transient fallback.
+- Cause: the gate's node set was the 20 mA level (VIN - 0.85 V) at every load, while at 55 mA G sits
+  at VIN - 1.01 V with the limiter's integrator off its rest level.
+- Fix: the gate's node set follows the load as a square-law pass device would (VIN - 0.61 V less
+  0.24 V times the square root of the load over 20 mA). At typical, slow and fast, 10 of the 12 runs
+  at 55 mA then gave values; typical (200 mOhm, 1.2 V range) and fast (10 mOhm, 1.8 V range) still
+  fail in the V loop's ac run, so the near-limit rows are on signoff/pending. The 60 runs of the
+  loop rows gave the same figures as before.
