@@ -27,20 +27,26 @@ Vclk clk 0 PWL(0 0 190u 0
 Vrst rst_n 0 PWL(0 0 50u 0 50.01u {vlogic})
 Vstart start 0 PWL(0 0 195u 0 195.01u {vlogic} 235u {vlogic} 235.01u 0)
 
-* SAR in Icarus: din = {clk, rst_n, start, cmp}, dout = {done, trim}
+* synthesised SAR in Icarus on the kit's cell models: din = {clk, rst_n, start, cmp}, dout = {done, trim}
 Abridge_in [clk rst_n start cmp_out] [clk_d rst_n_d start_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={0.5 * vlogic} in_high={0.5 * vlogic} rise_delay=100p fall_delay=100p
 Asar [clk_d rst_n_d start_d cmp_d] [done_d t4_d t3_d t2_d t1_d t0_d] sar
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"]
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim_gates.vvp"]
 Abridge_out [done_d t4_d t3_d t2_d t1_d t0_d] [done t4_raw t3_raw t2_raw t1_raw t0_raw] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
-* logic outputs at the rail's level, as the standard cells drive them
-Bt4 t4 0 V = v(t4_raw) * v(vlogic)
-Bt3 t3 0 V = v(t3_raw) * v(vlogic)
-Bt2 t2 0 V = v(t2_raw) * v(vlogic)
-Bt1 t1 0 V = v(t1_raw) * v(vlogic)
-Bt0 t0 0 V = v(t0_raw) * v(vlogic)
+* Drive each output through the kit's sg13g2_inv_1, which is the output stage of the SAR's flip-flops,
+* so that the level shifters see a standard cell's driver. The sources stand for the stage before it.
+Bn4 n4 0 V = (1 - v(t4_raw)) * v(vlogic)
+Bn3 n3 0 V = (1 - v(t3_raw)) * v(vlogic)
+Bn2 n2 0 V = (1 - v(t2_raw)) * v(vlogic)
+Bn1 n1 0 V = (1 - v(t1_raw)) * v(vlogic)
+Bn0 n0 0 V = (1 - v(t0_raw)) * v(vlogic)
+Xdrive4 t4 n4 vlogic 0 sg13g2_inv_1
+Xdrive3 t3 n3 vlogic 0 sg13g2_inv_1
+Xdrive2 t2 n2 vlogic 0 sg13g2_inv_1
+Xdrive1 t1 n1 vlogic 0 sg13g2_inv_1
+Xdrive0 t0 n0 vlogic 0 sg13g2_inv_1
 Ccmp cmp_out 0 20f
 
 Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out board esr={esr}
@@ -48,9 +54,9 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * Gear with a tighter current tolerance, because reltol=1e-4 alone stalls at the load edge.
 .option method=gear reltol=1e-4 abstol=1e-10
 .control
-save v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0) v(clk)
 * 20 ns steps at most: the latches power up in a few nanoseconds, and longer steps stall in them
 tran 0.1u 400u 0 20n
-wrdata system.txt v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata system.txt v(vout) v(done) v(vlogic) v(t4) v(t3) v(t2) v(t1) v(t0) v(clk)
 .endc
 .end

@@ -60,3 +60,35 @@ def settling_time(time, values, step_at, final, band):
     edge = final + np.sign(levels[last] - final) * band * abs(final)
     share = (edge - levels[last]) / (levels[last + 1] - levels[last])
     return float(times[last] + share * (times[last + 1] - times[last]) - step_at)
+
+
+def crossings(time, values, threshold, rising):
+    """Interpolated times at which values cross threshold upward (rising) or downward."""
+    above = values > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def settling_margin(time, values, change, decision, band):
+    """Time between the trace's last exit from its level at the decision ± band and the decision.
+
+    The window runs from change, where a new code was applied, to decision; a trace that stays in the
+    band over the whole window has the whole window as margin.
+    """
+    if not time[0] <= change < decision <= time[-1]:
+        raise MeasurementError(f"window {change:g} to {decision:g} s lies outside the run")
+    level = float(np.interp(decision, time, values))
+    inside = (time > change) & (time < decision)
+    times = np.concatenate(([change], time[inside], [decision]))
+    levels = np.concatenate(([np.interp(change, time, values)], values[inside], [level]))
+    outside = np.nonzero(np.abs(levels - level) > band)[0]
+    if not len(outside):
+        return decision - change
+
+    # interpolate where the trace enters the band for the last time
+    last = int(outside[-1])
+    edge = level + np.sign(levels[last] - level) * band
+    share = (edge - levels[last]) / (levels[last + 1] - levels[last])
+    return float(decision - (times[last] + share * (times[last + 1] - times[last])))
