@@ -39,6 +39,7 @@ end
 if regulated
   let undershoot = 1000 * (vpre - vmin)
   echo "undershoot_mv = $&undershoot"
+  wrdata load_step.txt v(vout)
 else
   echo "load_step: output not regulated before the step"
 end
