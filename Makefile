@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all rtl venv test signoff typical clean
+.PHONY: all rtl venv test signoff typical clean flow
 
 all: venv rtl layout extracted
 
@@ -25,18 +25,41 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# co-simulation image for ngspice's d_cosim
-rtl: build/rtl/sar_cosim.vvp
+# co-simulation images for ngspice's d_cosim: the RTL, and the flow's synthesised netlist
+PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SYNTH_WORK := build/flow_synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/ihp-sg13g2/sar_trim/base/1_2_yosys.v
+
+rtl: build/rtl/sar_cosim.vvp build/rtl/sar_cosim_gates.vvp
 
 build/rtl/sar_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# synthesis alone, by the stock flow with the configuration of the flow bench
+build/rtl/sar_trim_gates.v: rtl/sar_trim.sv flow/config.mk flow/constraint.sdc
+	mkdir -p build/rtl
+	rm -rf $(SYNTH_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(SYNTH_WORK) \
+		NUM_CORES=2 synth > build/rtl/sar_synth.log
+	cp $(SYNTH_NETLIST) $@
+
+# Icarus warns that it skips the models' edge-sensitive ifnone paths, which only carry delays.
+build/rtl/sar_cosim_gates.vvp: rtl/sar_cosim.sv build/rtl/sar_trim_gates.v
+	iverilog -g2012 -s sar_cosim -o $@ rtl/sar_cosim.sv build/rtl/sar_trim_gates.v \
+		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> build/rtl/sar_cosim_gates.log
 
 test: venv
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
 	signoff run $(CONFIG)
+
+# trim SAR through the stock OpenROAD flow, as the flow bench runs it
+flow: venv
+	$(PYTHON) flow/run_flow.py
 
 # whole regulator at the typical corner, with a plot of VOUT
 typical: all
@@ -87,3 +110,23 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) \
 		-j $${JOBS:-8} --out build/crossings/blocks > build/crossings/blocks.log || status=1; \
 	cat build/crossings/core.log build/crossings/blocks.log; exit $$status
+
+# datasheet: noise and curve benches outside CI, then its plots
+# The plots are drawn from whatever runs gave figures, and the target still fails if any run gave none.
+# SIGNOFF_SPEC is the spec folder of a whole run of signoff/mast_quiet.toml, for the PSR, loop and trim curves.
+SIGNOFF_SPEC ?= build/signoff/mast_quiet/spec
+SHEET := build/datasheet
+.PHONY: datasheet
+
+datasheet: all
+	mkdir -p $(SHEET)
+	status=0; \
+	signoff sim datasheet/datasheet.toml device_noise noise comparator_noise --corner typical,slow,fast \
+		-j $${JOBS:-2} --out $(SHEET)/noise > $(SHEET)/noise.log || status=1; \
+	signoff sim datasheet/datasheet.toml load_step --corner typical,fast -j $${JOBS:-2} \
+		--out $(SHEET)/load_step > $(SHEET)/load_step.log || status=1; \
+	signoff sim datasheet/datasheet.toml dropout --corner slow -j $${JOBS:-2} --out $(SHEET)/dropout \
+		> $(SHEET)/dropout.log || status=1; \
+	cat $(SHEET)/noise.log $(SHEET)/load_step.log $(SHEET)/dropout.log; \
+	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_SPEC) $(SHEET) doc/datasheet || status=1; \
+	exit $$status
