@@ -35,20 +35,6 @@ def run_folder(bench, name):
     return folder
 
 
-def load_real(path):
-    """Read a real vector written by wrdata: frequency or time, value."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such data file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
-        raise MeasurementError(f"{path}: fewer than two finite rows")
-    return data[:, 0], data[:, 1]
-
-
 def save(figure, out, name):
     path = out / name
     figure.tight_layout()
@@ -101,7 +87,8 @@ def plot_noise(sheet, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run_folder(sheet / "noise/spec/noise", f"{corner}_esr_0.01_iload_0.02_vdd_3.0_vrange_1.8")
-        freq, density = load_real(folder / "noise.txt")
+        freq, traces = load_traces(folder / "noise.txt", ["density"])
+        density = traces["density"]
         axes.loglog(freq, density * 1e9, color=COLOURS[corner], label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz)")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-from plot_datasheet import load_real, printed_figures, trim_errors  # noqa: E402
+from plot_datasheet import printed_figures, trim_errors  # noqa: E402
 from mast_quiet.measure import MeasurementError  # noqa: E402
 
 
@@ -62,20 +62,3 @@ def test_printed_figures_fail_without_runs_or_logs(tmp_path):
     (tmp_path / "slow_iload_0.02_temp_125_vrange_1.8").mkdir()
     with pytest.raises(MeasurementError):
         printed_figures(tmp_path, "dropout_mv")
-
-
-def test_load_real_reads_pairs_and_refuses_garbage(tmp_path):
-    good = tmp_path / "noise.txt"
-    good.write_text(" 1.0e+01  3.0e-06\n 1.0e+02  1.0e-06\n")
-    freq, value = load_real(good)
-    assert np.allclose(freq, [10, 100]) and np.allclose(value, [3e-6, 1e-6])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" 1.0e+01  3.0e-06\n 1.0e+02  nan\n")
-    with pytest.raises(MeasurementError):
-        load_real(garbled)
-    words = tmp_path / "words.txt"
-    words.write_text("frequency density\n1 2\n")
-    with pytest.raises(MeasurementError):
-        load_real(words)
-    with pytest.raises(MeasurementError):
-        load_real(tmp_path / "missing.txt")
