@@ -130,3 +130,28 @@ datasheet: all
 	cat $(SHEET)/noise.log $(SHEET)/load_step.log $(SHEET)/dropout.log; \
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_SPEC) $(SHEET) doc/datasheet || status=1; \
 	exit $$status
+
+# PSR from 10 Hz to 100 MHz at three corners, model beside the extracted core, outside CI
+.PHONY: psr-curves
+
+# A missed row still leaves both curves to plot, so the plot is drawn and the target then fails.
+psr-curves: all
+	rm -rf build/psr_curves
+	status=0; \
+	signoff sim $(CONFIG) model --corner typical,slow,fast -j $${JOBS:-2} --out build/psr_curves || status=1; \
+	$(PYTHON) doc/plot_psr_curves.py build/psr_curves/spec/model doc/psr_curves.png || status=1; \
+	exit $$status
+
+# trim yield over 10,000 draws, spreads from sampled block runs, outside CI
+DIVIDER_SAMPLES := 50
+COMPARATOR_SAMPLES := 20
+.PHONY: yield
+
+yield: all
+	rm -rf build/yield
+	signoff sim yield/yield.toml divider_taps --corner typical --samples $(DIVIDER_SAMPLES) -j $${JOBS:-2} \
+		--out build/yield/divider
+	signoff sim yield/yield.toml comparator_offset --corner typical --samples $(COMPARATOR_SAMPLES) \
+		-j $${JOBS:-2} --out build/yield/comparator
+	$(PYTHON) yield/sweep.py build/yield/divider/spec/divider_taps $(DIVIDER_SAMPLES) \
+		build/yield/comparator/spec/comparator_offset $(COMPARATOR_SAMPLES) doc/yield_errors.png doc/yield.md
