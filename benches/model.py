@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "python"))
 
 from mast_quiet.measure import MeasurementError, load_wrdata, phase_margin, psr_db  # noqa: E402
 from mast_quiet.model import (RESPONSES, ModelError, Regulator, fit_parameters, load_parameters,  # noqa: E402
                               sweep, write_parameters)
+from trim import environment  # noqa: E402
 
 BLOCKS = ["ota", "follower", "pass_array", "iloop_gi"]
 CONDITIONS = {"iload": 0.02, "esr": 0.01, "vrange": 1.8}
@@ -32,15 +34,6 @@ TITLE = {"blocks": "Model parameters from the core's blocks", "psr": "Supply rej
 
 class BenchError(Exception):
     pass
-
-
-def environment(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None:
-        if default is None:
-            raise BenchError(f"SIGNOFF_{name} is not set")
-        return default
-    return value
 
 
 def spice_value(text):

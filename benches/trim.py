@@ -109,7 +109,7 @@ def environment(name, default=None):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value is None:
         if default is None:
-            raise SystemExit(f"trim: SIGNOFF_{name} is not set")
+            raise SystemExit(f"{Path(sys.argv[0]).stem}: SIGNOFF_{name} is not set")
         return default
     return value
 

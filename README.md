@@ -57,17 +57,18 @@ taken to VIN and VOUT is pulled to VSS.
 
 ## Results
 
+The datasheet, doc/datasheet.md, lists every figure with its limit, worst value, corner, source
+(model, schematic or extracted layout) and the run that made it, with the noise estimates and the
+curves. The table below summarises the same rows.
+
 The core is drawn, and every row of signoff/mast_quiet.toml simulates its extraction: Magic's netlist
 of the layout with its parallel fingers merged by layout/merge_fingers.py, every wiring capacitance
-kept. The other blocks are simulated from their schematics. No figure comes from the Python model,
-which is not built. The corners are typical (tt, 3.0 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff,
-3.6 V, 125 C), and "worst" is the worst corner and condition of each row.
-
-Every figure below comes from `signoff run` in a clean clone of commit 803b73d (.ci/run with an
-empty HOME). That run ended with CI failing, because 5 of the 60 trim runs and the short bench's slow
-run found no operating point on the shielded core's extraction. The trim row is now on
-signoff/pending with its figures. The short bench now powers up from zero, and its figures come
-from CI on commit 8ed4938, which read the same 61.2 and 61.4 mA at slow.
+kept. The other blocks are simulated from their schematics. The corners are typical (tt, 3.0 V,
+27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), and "worst" is the worst corner and
+condition of each row. Every figure below comes from `signoff run` in a clean clone of commit
+d6be6c8 (.ci/run with an empty HOME), except the model's, which come from `signoff sim
+signoff/mast_quiet.toml model --corner typical` on commit f6a2bbf. That CI run ended with exit 0,
+ldo_core at SIGNOFF PASS and mast_quiet at SIGNOFF OPEN with only rows of signoff/pending failing.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -77,10 +78,13 @@ from CI on commit 8ed4938, which read the same 61.2 and 61.4 mA at slow.
 | PSR at 1 MHz, stretch | ≥ 50 dB | 59.2 dB | typical | extracted | met |
 | PSR at 1 MHz and 10 kHz at each corner's own input (own rows) | ≥ 40, ≥ 55 dB | 58.8, 63.4 dB | slow; typical | extracted | met |
 | VFB against VIN at 1 MHz, VOUT held, 3.0 V and own input (own rows) | ≤ -80 dB | -83.8 dB | fast | extracted | met |
+| model against transistors, PSR at 1 MHz | ±3 dB | -1.06 dB | typical | model | met |
 | V-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 61.1 deg | fast, 20 mA, 1.8 V | extracted | met |
 | I-loop phase margin, 0.1 and 20 mA | ≥ 45 deg | 67.4 deg | fast, 20 mA, 1.8 V, 200 mOhm | extracted | met |
 | V-loop and I-loop gain margins (own rows) | ≥ 10 dB | 20.8, 15.4 dB | slow 1.2 V; fast 1.8 V | extracted | met |
 | loops at mid loads, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 55.4 deg, 23.3 dB | slow, 1 to 3 mA | extracted | met |
+| I loop at 55 mA, just below the limit (own rows) | ≥ 45 deg, ≥ 10 dB | 44.1 deg, 5.9 dB | fast 1.8 V; slow 1.8 V | extracted | unmet, pending |
+| V loop at 55 mA (own rows) | ≥ 45 deg, ≥ 10 dB | 68.6 deg, 20.5 dB | 10 of 12 runs | extracted | 2 runs voided, pending |
 | load-step undershoot, 0.1 to 20 mA in 1 us | ≤ 80 mV | 40.4 mV | fast, 10 mOhm | extracted | met |
 | dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | extracted | met |
 | short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 61.4 mA | slow | extracted | met |
@@ -91,9 +95,9 @@ from CI on commit 8ed4938, which read the same 61.2 and 61.4 mA at slow.
 | VCL after a 20 nA step, lobe ratios (own rows) | ≤ 23.3% | 15.0%, 15.1% | slow, -40 C, 3.6 V | schematic | met |
 | return from the second DC solutions (own row) | ±1.5% | -0.57% | fast | extracted | met |
 | VCL, monitor rail and select rail start-up (own rows) | 5, 50, 200 us | 3.0, 17.2, 106 us | slow, 1 us ramp | schematic | met |
-| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | 5 runs voided, pending |
-| error before trim, same samples (stretch) | | -3.35 to +3.47% | typical | extracted | printed |
-| quiescent current, no load | ≤ 120 uA | 99.4 uA | typical | extracted | met |
+| error after trim, 30 samples a range | ±1.5% | -0.38% | typical | extracted | met |
+| error before trim, same samples (stretch) | | -3.33 to +3.45% | typical | extracted | printed |
+| quiescent current, no load | ≤ 120 uA | 99.6 uA | typical | extracted | met |
 | error with no load at 125 C | ±1.5% | +1.00% | fast, 1.2 V | extracted | met |
 | whole circuit, error after step and trim | ±1.5% | -0.17% | typical | extracted | met |
 | whole circuit, every corner | ±1.5% | -0.34% | slow | extracted | met |
@@ -101,39 +105,45 @@ from CI on commit 8ed4938, which read the same 61.2 and 61.4 mA at slow.
 | largest gate voltage over power-up and a run at 3.6 V (own row) | ≤ 3.3 V | 3.600 V | VIN first, every corner | extracted | unmet, pending |
 | the same while HOLD_B holds at 3.6 V (own row) | ≤ 3.3 V | 3.600 V | every corner | extracted | unmet, pending |
 | output with IBIAS missing (own row) | ≤ 0.12 V | 0.5 mV | fast, 125 C | extracted | met |
-| model against transistors, PSR at 1 MHz | ±3 dB | none | | | not built, pending |
-| SAR bench, reset test, OpenROAD flow | | none | | | not built, pending |
+| SAR bench against its model, failures | 0 | 0 | | RTL in Icarus | met |
+| SAR outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
+| SAR slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.449, 0.186 ns | | OpenROAD | met |
+| SAR routing violations | 0 | 0 | | OpenROAD | met |
 
-The trim figures are the 60 printed by the bench, 5 of which came from its power-up fallback after
-the first operating point failed, and which signoff therefore does not count.
+The whole-circuit rows co-simulate the SAR as the stock flow's synthesised sg13g2_stdcell netlist,
+55 cells, whose outputs reach the level shifters through the kit's sg13g2_inv_1. The model's PSR
+from 10 Hz to 100 MHz (`make psr-curves`) lies within 1.14 dB of the extracted core at 1 MHz at
+every corner, and its trim-yield sweep (`make yield`, doc/yield.md) gives 100.00% within ±1.5% in
+both ranges.
 
-The whole CI run took 1817 s on 8 cores on commit 803b73d, and 2144 s on commit 8ed4938, whose
-short bench powers up from zero; that run ended with exit 0, ldo_core at SIGNOFF PASS and mast_quiet
-at SIGNOFF OPEN with only rows of signoff/pending failing, and it is over the 30 minutes that CI aims
-at. The bench times of signoff/mast_quiet.toml in the run on 8ed4938, from
-`python3 doc/bench_times.py`, summed over each bench's runs:
+The whole CI run took 1608 s on 8 cores on commit d6be6c8. The bench times of
+signoff/mast_quiet.toml in that run, from `python3 doc/bench_times.py`, summed over each bench's
+runs (the model bench, added after it, takes about 1.1 CPU-minutes, and the C_FI fault rebuilds the
+layout and reruns it once):
 
 | Bench | Runs | Run time, summed (min) | Longest run (min) |
 |---|---|---|---|
-| dropout | 2 | 9.9 | 9.2 |
-| iq | 1 | 0.3 | 0.3 |
+| dropout | 2 | 5.6 | 5.1 |
+| flow | 1 | 0.8 | 0.8 |
+| iq | 1 | 1.1 | 1.1 |
 | junctions | 1 | 0.0 | 0.0 |
-| leakage | 6 | 1.8 | 0.3 |
-| limit_loop | 24 | 11.1 | 0.7 |
-| load_step | 6 | 21.4 | 5.9 |
-| loop | 60 | 16.9 | 0.6 |
-| nobias | 3 | 0.5 | 0.2 |
-| powerup | 6 | 31.3 | 5.3 |
-| psr | 6 | 2.6 | 1.2 |
-| second_state | 6 | 4.5 | 0.8 |
-| short | 3 | 11.2 | 3.8 |
-| sink_loop | 12 | 2.6 | 0.3 |
-| startup | 6 | 0.9 | 0.2 |
-| stress | 12 | 45.7 | 5.1 |
-| system | 3 | 66.4 | 22.3 |
-| trim | 60 | 75.2 | 3.5 |
-| vclamp_step | 3 | 1.6 | 0.6 |
-| vfb_coupling | 6 | 2.2 | 0.9 |
+| leakage | 6 | 1.3 | 0.2 |
+| limit_loop | 24 | 8.7 | 0.6 |
+| load_step | 6 | 10.2 | 2.9 |
+| loop | 72 | 15.5 | 1.2 |
+| nobias | 3 | 0.8 | 0.3 |
+| powerup | 6 | 19.4 | 3.3 |
+| psr | 6 | 2.0 | 0.7 |
+| sar | 1 | 0.0 | 0.0 |
+| second_state | 6 | 4.4 | 0.8 |
+| short | 3 | 10.1 | 3.4 |
+| sink_loop | 12 | 2.3 | 0.3 |
+| startup | 6 | 0.5 | 0.1 |
+| stress | 12 | 37.6 | 4.1 |
+| system | 3 | 46.8 | 15.7 |
+| trim | 60 | 47.6 | 1.2 |
+| vclamp_step | 3 | 1.0 | 0.3 |
+| vfb_coupling | 6 | 2.7 | 1.0 |
 
 The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 146 um
 (0.322 mm²), with the pass array in the middle and the sense finger at its centre. VFB and VREF run
@@ -151,23 +161,29 @@ The plot shows the typical system run of an earlier design, on the core's schema
 
 ## Budgets
 
-The plan's estimates beside the measured figures, all from the schematic at the typical corner, on the tree of commit 63e361b, before the current limiter, the capacitive divider and the extracted core. On the current tree the budget_iq bench's two regulators start 1% high with no load, where the follower is off, and the bench now stops without a budget when an output is not regulated, so this table is not refreshed yet.
-Idle current comes from `signoff sim signoff/mast_quiet.toml budget_iq --corner typical` (no load,
-1.8 V range, code 16, clock stopped), the loop figures from
-`signoff sim signoff/mast_quiet.toml budget_core --corner typical --at iload=0.0001,0.02`, and the
-monitor's thresholds from `signoff sim signoff/mast_quiet.toml supply_monitor_dc --corner typical`.
+The plan's estimates beside the measured figures, at the typical corner. Idle current comes from
+`signoff sim signoff/mast_quiet.toml budget_iq --corner typical` on the circuits of d6be6c8 (no load,
+1.8 V range, code 16, clock stopped), which splits the regulator into its schematic blocks beside
+the whole regulator with its extracted core. The loop figures come from
+`signoff sim signoff/mast_quiet.toml budget_core --corner typical --at iload=0.0001,0.02` and the
+monitor's thresholds from `signoff sim signoff/mast_quiet.toml supply_monitor_dc --corner typical`,
+both on the schematic of commit 63e361b, before the current limiter, the capacitive divider and the
+extracted core.
 
 | Idle current | Plan (uA) | Measured (uA) |
 |---|---|---|
 | bias, with IBIAS | 10 | 10.55 (VIN pin) + 5.00 (IBIAS) |
-| ota and R_EO | 21 | 17.81 |
-| follower | 50 | 52.41 |
-| iloop_gi and current limit | 7 | 10.58 |
+| ota and R_EO | 21 | 17.80 |
+| follower | 50 | 52.55 |
+| iloop_gi and current limit | 7 | 7.90 |
 | divider at 1.8 V | 3 | 2.88 (from VOUT, inside the pass current) |
-| vclamp, supply_monitor, output_sink | 4 | 1.35 + 0.39 + 2.27 |
+| vclamp, supply_monitor, output_sink | 4 | 1.35 + 0.38 + 2.27 |
 | level shifters, stopped comparator | < 1 | 0.001 |
-| pass array and sense mirror | | 1.78 |
-| total | 96 | 102.13 |
+| pass array and sense mirror | | 2.95 |
+| total | 96 | 100.76, against 100.75 for the whole regulator |
+
+The pass current still carries about 1 uA into the output capacitor as the output creeps to its
+level, which the iq bench subtracts (99.6 uA).
 
 The plan's total leaves out the 5 uA of IBIAS itself. The OTA reads low and iloop_gi high, since G_I's
 outputs supply part of the folding current.
@@ -197,26 +213,34 @@ than planned. Both loops still keep 61 degrees or more at every corner.
 
 You need `signoff`, the project's sign-off command, which the project uses as installed and does not
 change. Only a run whose last line is SIGNOFF PASS is signed off. You also need ngspice 45, Icarus
-Verilog, KLayout, Magic and netgen, and the IHP SG13G2 kit under $PDK_ROOT. The design is at SIGNOFF
+Verilog, KLayout, Magic and netgen, Yosys and OpenROAD with the stock OpenROAD flow under $FLOW_HOME
+(default /opt/orfs/flow), and the IHP SG13G2 kit under $PDK_ROOT. cocotb comes with the venv. The design is at SIGNOFF
 OPEN: what is not yet met or built is listed, with its figure and reason, in signoff/pending.
 
 Run the whole regulator at the typical corner, which writes doc/system_typical.png:
 
     make typical
 
-Run the tests (measurements, kit-rule counts, finger merge, stress reading, SAR model, generated divider):
+Run the tests (measurements, kit-rule counts, finger merge, stress reading, SAR model and bench, flow reports, the regulator's model, trim yield, datasheet plots, generated divider):
 
     make test
 
 Both commands build build/venv from the pinned requirements.txt first, and install Debian's
 python3-venv where it is missing, so they work on a fresh machine. `make layout` draws the core into
 build/gds/ldo_core.gds and writes its LVS schematic, `make extracted` writes the merged extraction
-that the whole-regulator benches simulate, and `make all` builds the venv, the RTL, the layout and
-the extraction. .ci/run calls `make all` and `make test`, then `signoff run` on each configuration in
+that the whole-regulator benches simulate, and `make all` builds the venv, the RTL with its
+synthesised netlist, the layout and the extraction. `make flow` runs the SAR through the stock
+OpenROAD flow as the flow bench does. .ci/run calls `make all` and `make test`, then `signoff run` on each configuration in
 signoff/, and prints signoff/pending.
 
-`make crossings` runs the block benches at the crossings of the specification's ranges, outside CI,
-with the configuration in crossings/. Its results are recorded in doc/crossings.md.
+These targets run outside CI and record their results:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | the block benches at the crossings of the specification's ranges (crossings/) | doc/crossings.md |
+| `make datasheet SIGNOFF_SPEC=FOLDER` | the noise and curve benches (datasheet/), then the datasheet's plots from a whole run's spec folder | doc/datasheet.md, doc/datasheet/ |
+| `make psr-curves` | the model bench at three corners, model against the extracted core | doc/psr_curves.png |
+| `make yield` | the trim-yield sweep on the model, spreads from sampled block runs (yield/) | doc/yield.md, doc/yield_errors.png |
 
 ## Files
 
@@ -225,9 +249,10 @@ with the configuration in crossings/. Its results are recorded in doc/crossings.
 | circuits/ | one subcircuit a block; divider.sp is written by divider_gen.py |
 | layout/ | the core's klayout.db script, its LVS schematic writer, the finger merge of its extraction, and a wire-capacitance report |
 | rtl/ | SAR (sar_trim.sv) and its d_cosim wrapper |
-| benches/ | ngspice decks, post scripts, the trim command bench, block benches in blocks/ |
-| python/mast_quiet/ | PSR, phase- and gain-margin, transient, stress and kit-rule measurements, SAR model, ngspice session |
+| flow/ | the SAR's stock OpenROAD flow: configuration, constraints and the flow bench |
+| benches/ | ngspice decks, post scripts, the trim and model command benches, block benches in blocks/, the SAR's cocotb bench and reset test in logic/ |
+| python/mast_quiet/ | the regulator's model, PSR, phase- and gain-margin, transient, stress and kit-rule measurements, flow reports, SAR model, trim yield, ngspice session |
 | tests/ | pytest, inputs in tests/cases/ (GDS cases written by make_kit_rule_cases.py), fault patches in tests/faults/ |
 | signoff/ | the two configurations, the locked limits, the pending list |
-| crossings/ | configuration of the crossings run |
-| doc/ | design review, failure notes, crossings, plot scripts and plots |
+| crossings/, datasheet/, yield/ | configurations of the runs outside CI |
+| doc/ | datasheet, design review, failure notes, crossings, trim yield, plot scripts and plots |

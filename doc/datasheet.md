@@ -101,10 +101,14 @@ below 3.3 V until IBIAS is present.
 Every figure comes from ngspice on the IHP SG13G2 models. "Extracted" means that the drawn core
 (ota, follower, pass array and iloop_gi) is simulated from Magic's extraction of its layout, with
 every wiring capacitance, while the other blocks are simulated from their schematics. "Schematic"
-means that no drawn block takes part. "Model" marks figures of the Python model, which is not built
-yet. "CI on 8ed4938" is `signoff run` on each configuration in signoff/ in a clean clone of commit
-8ed4938, whose circuits and CI benches are those of 0c6ce93. "Datasheet run" is the `signoff sim`
-commands of `make datasheet` on the same circuits (see Curves). Worst is the worst value over the
+means that no drawn block takes part. "Model" marks figures of the Python model, whose parameters
+come from block benches of the extracted core's own devices at the same corner. "CI on 8ed4938" is
+`signoff run` on each configuration in signoff/ in a clean clone of commit 8ed4938, whose circuits
+and CI benches are those of 0c6ce93. "CI on d6be6c8" is the same on commit d6be6c8, whose circuits
+are those of 8ed4938; it names the rows whose benches changed in between (trim, quiescent current,
+the loop just below the limit, the whole circuit with the synthesised SAR, and the logic rows). Its
+other figures equal those of CI on 8ed4938. "Datasheet run" is the `signoff sim` commands of `make
+datasheet` on the same circuits (see Curves). Worst is the worst value over the
 corners and conditions of the row, and where names them.
 
 ### Supply rejection
@@ -119,8 +123,8 @@ corners and conditions of the row, and where names them.
 | PSR at 10 kHz at each corner's own input | ≥ 55 dB | 63.4 dB | typical | extracted | CI on 8ed4938 | met |
 | VFB against VIN at 1 MHz with VOUT held, own input | ≤ -80 dB | -83.8 dB | fast | extracted | CI on 8ed4938 | met |
 | VFB against VIN at 1 MHz with VOUT held, 3.0 V in | ≤ -80 dB | -83.8 dB | fast | extracted | CI on 8ed4938 | met |
-| PSR of the model from 10 Hz to 100 MHz | | not built yet | | model | | open |
-| model against transistors, PSR at 1 MHz, typical | ±3 dB | not built yet | | model | | open |
+| model PSR at 1 MHz against the extracted core, typical, slow and fast (printed) | | -1.06, -1.14, -0.55 dB | | model | `make psr-curves` on the circuits of 8ed4938 | printed |
+| model against transistors, PSR at 1 MHz, typical | ±3 dB | -1.06 dB (58.15 against 59.20 dB) | typical | model | `signoff sim signoff/mast_quiet.toml model --corner typical` on f6a2bbf | met |
 
 ### Stability
 
@@ -138,7 +142,9 @@ corners and conditions of the row, and where names them.
 | current-limit loop gain margin, same conditions | ≥ 10 dB | 6.1 dB | slow, 80 mA, 1.8 V, 10 mOhm | extracted | CI on 8ed4938 | unmet, open |
 | I loop at the limit's operating point, phase margin | ≥ 45 deg | 85.6 deg | fast, 80 mA, 1.2 V, 200 mOhm | extracted | CI on 8ed4938 | met |
 | I loop at the limit's operating point, gain margin | ≥ 10 dB | 24.8 dB | fast, 80 mA, 1.2 V, 200 mOhm | extracted | CI on 8ed4938 | met |
-| I loop at 55 mA, phase and gain margin (no row yet) | ≥ 45 deg, ≥ 10 dB | 44.1 deg, 5.9 dB | fast, 1.8 V; slow, 1.8 V | extracted | `signoff sim signoff/mast_quiet.toml loop --at iload=0.055`, as recorded on the pending list | unmet, open |
+| I-loop phase margin at 55 mA, just below the limit | ≥ 45 deg | 44.1 deg | fast, 1.8 V, 200 mOhm | extracted | CI on d6be6c8 | unmet, open |
+| I-loop gain margin at 55 mA | ≥ 10 dB | 5.9 dB | slow, 1.8 V | extracted | CI on d6be6c8 | unmet, open |
+| V-loop phase and gain margin at 55 mA | ≥ 45 deg, ≥ 10 dB | 68.6 deg, 20.5 dB in 10 of 12 runs | | extracted | CI on d6be6c8 | open: 2 runs found no operating point |
 | leakage sink loop at 125 C, no load, phase and gain margin | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.6 dB | slow, 1.2 V | extracted | CI on 8ed4938 | met |
 | whole no-load loop at 125 C, phase and gain margin | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.5 dB | slow, 1.2 V | extracted | CI on 8ed4938 | met |
 | VCL after a 20 nA load step, second and third lobe ratios | ≤ 23.3% | 15.0%, 15.1% | slow, 3.6 V, -40 C | schematic | CI on 8ed4938 | met |
@@ -152,28 +158,28 @@ corners and conditions of the row, and where names them.
 | dropout at 5, 10 and 20 mA, slow, -40 C (printed) | | 129, 186, 260 mV | | extracted | datasheet run | printed |
 | dropout at 1, 5, 10 and 20 mA, slow, 125 C (printed) | | 7, 32, 62, 122 mV | | extracted | datasheet run | printed |
 | dropout at 1 mA, slow, -40 C (printed) | | no figure | | extracted | datasheet run | open |
-| output error after trim, 10 mA, 3.0 V in, 27 C, 30 samples a range | ±1.5% | -0.380% | typical, 1.8 V | extracted | CI on 8ed4938 | unmet, open: 5 of 60 runs voided |
+| output error after trim, 10 mA, 3.0 V in, 27 C, 30 samples a range | ±1.5% | -0.380% | typical, 1.8 V | extracted | CI on d6be6c8 | met |
 | output error before trim, same samples (printed) | | -3.35 to +3.47% | typical | extracted | CI on 8ed4938 | printed |
-| trim yield over many draws of reference, OTA and comparator offsets | | not built yet | | model | | open |
+| trim yield within ±1.5% over 10,000 draws of reference, divider and comparator offset, each range (printed) | | 100.00% | both ranges | model | `make yield` (doc/yield.md) | printed |
 | output error with no load at 125 C, code 16 | ±1.5% | +1.00% | fast, 1.2 V | extracted | CI on 8ed4938 | met |
 | output error 340 us after release from a second DC solution, 20 mA | ±1.5% | -0.57% | fast | extracted | CI on 8ed4938 | met |
 | output with IBIAS missing, no load, 3.6 V, 125 C | ≤ 0.12 V | 0.5 mV | fast | extracted | CI on 8ed4938 | met |
 | input current into a 0.2 Ohm short from 10 mA, 180 to 200 us | ≤ 66 mA | 61.2 mA | slow | extracted | CI on 8ed4938 | met |
 | largest input current from 10 us after the same short | ≤ 66 mA | 61.4 mA | slow | extracted | CI on 8ed4938 | met |
-| quiescent current, no load, comparator stopped, typical | ≤ 120 uA | 99.4 uA | typical | extracted | CI on 8ed4938 | met |
+| quiescent current, no load, comparator stopped, typical | ≤ 120 uA | 99.6 uA | typical | extracted | CI on d6be6c8 | met |
 
-The trim figures are the 60 that the trim bench printed. In 5 of them the first operating point
-failed and the bench's power-up from zero measured the run, so signoff voids them and the row stays
-open. The 60 errors after trim lie from -0.380% to +0.048%.
+The 60 errors after trim lie from -0.380% to +0.051%, and the 60 before trim from -3.33% to
++3.45%.
 
 ### Whole circuit
 
 | Figure | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| error at 20 mA after the 1.2 to 1.8 V step and the SAR's trim, typical | ±1.5% | -0.17% | typical | extracted | CI on 8ed4938 | met |
-| the same at every corner | ±1.5% | -0.34% | slow | extracted | CI on 8ed4938 | met |
-| settling to 1% after the 1.2 to 1.8 V step (printed) | | 10.6 to 15.6 us | | extracted | CI on 8ed4938 | printed |
-| the SAR asserts DONE in the system run | 1 | 1 | every corner | extracted | CI on 8ed4938 | met |
+| error at 20 mA after the 1.2 to 1.8 V step and the SAR's trim, typical | ±1.5% | -0.17% | typical | extracted | CI on d6be6c8 | met |
+| the same at every corner | ±1.5% | -0.34% | slow | extracted | CI on d6be6c8 | met |
+| settling to 1% after the 1.2 to 1.8 V step (printed) | | 10.6 to 15.6 us | | extracted | CI on d6be6c8 | printed |
+| the SAR asserts DONE in the system run | 1 | 1 | every corner | extracted | CI on d6be6c8 | met |
+| smallest time that VOUT has been settled to half a trim step before a comparator decision (printed) | | 2.11 us | slow | extracted | CI on d6be6c8 | printed |
 | peak VOUT at power-up in the 1.2 V range, either supply first | ≤ 1.32 V | 1.231 V | slow, VIN first | extracted | CI on 8ed4938 | met |
 | VCL at 95% after a 1 us or 1 ms input ramp | ≤ 5 us | 3.0 us | slow, 1 us | schematic | CI on 8ed4938 | met |
 | supply monitor rail at 95% after the same ramps | ≤ 50 us | 17.2 us | slow, 1 us | schematic | CI on 8ed4938 | met |
@@ -212,12 +218,16 @@ rest.
 
 | Figure | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| cocotb bench of the SAR against its model, failures | 0 | not built yet | | | | open |
-| outputs unknown after reset in Icarus | 0 | not built yet | | | | open |
-| worst slack, slow library, 5% derate | ≥ 0 ns | not built yet | | | | open |
-| worst slack, fast library, 5% derate | ≥ 0 ns | not built yet | | | | open |
-| routing violations after detailed routing | 0 | not built yet | | | | open |
-| timing derate applied in the flow | ≥ 5% | not built yet | | | | open |
+| cocotb bench of the SAR against its model, failures | 0 | 0 | | RTL in Icarus | CI on d6be6c8 | met |
+| outputs unknown after reset in Icarus | 0 | 0 | | RTL in Icarus | CI on d6be6c8 | met |
+| worst slack, slow library, 5% derate | ≥ 0 ns | 0.449 ns | removal on rst_n | OpenROAD | CI on d6be6c8 | met |
+| worst slack, fast library, 5% derate | ≥ 0 ns | 0.186 ns | hold | OpenROAD | CI on d6be6c8 | met |
+| routing violations after detailed routing | 0 | 0 | | OpenROAD | CI on d6be6c8 | met |
+| timing derate applied in the flow | ≥ 5% | 5% | | OpenROAD | CI on d6be6c8 | met |
+
+The SAR is synthesised by the stock flow into 55 sg13g2_stdcell cells, 13 of them flip-flops
+(1063 um²). The whole-circuit rows co-simulate that netlist in Icarus through d_cosim, with each
+output reaching the level shifters through the kit's sg13g2_inv_1.
 
 ### Layout
 
@@ -261,13 +271,18 @@ The plots below are generated and committed with their generator. `make datashee
 SIGNOFF_SPEC=FOLDER` runs the datasheet's own benches (datasheet/datasheet.toml) into
 build/datasheet/ and then calls `python3 doc/plot_datasheet.py FOLDER build/datasheet
 doc/datasheet`, where FOLDER is the spec folder of a whole run of signoff/mast_quiet.toml. The plots
-here read the runs of CI on 8ed4938 (PSR, loops, trim) and the datasheet run (noise, load step,
+here read the runs of CI on d6be6c8 (PSR, loops, trim) and the datasheet run (noise, load step,
 dropout). The datasheet run is the three `signoff sim` commands of `make datasheet`, each run on its
 own, on the circuits of 8ed4938. Its load-step waveforms give the same undershoot as CI (25.5 mV at
-typical and 40.4 mV at fast).
+typical and 40.4 mV at fast). The model's PSR curves against the extracted core are drawn by `make
+psr-curves` (doc/plot_psr_curves.py), and the trim-yield histogram by `make yield`
+(yield/sweep.py, see doc/yield.md).
 
 The dropout bench found no figure at 1 mA, slow, -40 C. Its operating point at 3.0 V, where the
-sweep starts, came out with VOUT at 0.805 V, so the bench refused to measure.
+sweep starts, came out with VOUT at 0.805 V, so the bench refused to measure. That solution does not
+hold in a transient: the second_state bench started there returns to -0.02% of the target.
+
+![Model PSR against the extracted core](psr_curves.png)
 
 ![PSR against frequency](datasheet/psr.png)
 
@@ -280,3 +295,5 @@ sweep starts, came out with VOUT at 0.805 V, so the bench refused to measure.
 ![Dropout against load](datasheet/dropout.png)
 
 ![Trim error](datasheet/trim.png)
+
+![Trim yield of the model](yield_errors.png)

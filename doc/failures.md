@@ -488,3 +488,38 @@ simulations at the corner named, run with `signoff sim`.
   at 55 mA then gave values; typical (200 mOhm, 1.2 V range) and fast (10 mOhm, 1.8 V range) still
   fail in the V loop's ac run, so the near-limit rows are on signoff/pending. The 60 runs of the
   loop rows gave the same figures as before.
+
+## Dropout sweep at light load and cold
+
+- Seen: the datasheet's dropout curve (`make datasheet`, dropout at slow with iload 1 mA, -40 C,
+  1.8 V range, extracted core) printed no figure, because the DC sweep's first point at 3.0 V in had
+  VOUT at 0.805 V. 5, 10 and 20 mA read 129, 186 and 260 mV.
+- Cause: the sweep starts from gmin stepping, which found a second DC solution. It is not a state
+  that holds: `signoff sim signoff/mast_quiet.toml second_state --corner slow --at vstart=0.805
+  --at iload=0.001 --at vrange=1.8` started there and returned to -0.02% of the target.
+- Fix: none yet. Setting the gate's node set for a 1 mA load (VIN - 0.64 V instead of VIN - 0.85 V)
+  left the same first point, so it was not kept. The sweep needs a start at regulation, for example
+  a transient to regulation whose end the sweep then starts from. The point stays on
+  signoff/pending (dropout_light_load).
+
+## Model low against the extracted core at 1 MHz
+
+- Seen: the first model took its parameters from the schematic blocks, with the extraction's wiring
+  placed on the block deck's nets, and `signoff sim signoff/mast_quiet.toml model --corner typical`
+  read 51.99 dB at 1 MHz against 59.20 dB for the extracted regulator (-7.21 dB). From the schematic
+  blocks alone it read 54.59 dB, within 0.3 dB of the schematic regulator (54.33 dB), so the model
+  reproduced its own blocks and missed what the layout adds.
+- Cause: two terms. The extracted pass instances carry 13.6 pF of gate capacitance where the
+  schematic's ng=50 array carries 19.6 pF at the same g_m (0.152 S), because the kit adds its
+  pre-layout estimate to the schematic only. And 66 fF of wiring runs from blocks' inner nodes to
+  core nets outside their ports, 34 fF of it from the OTA mirror's and bias nodes to VOUT, which the
+  block deck had left out. Removing just those 66 fF from the extracted core dropped it to 54.9 dB.
+- Fix: the model bench rebuilds ota, follower, pass_array and iloop_gi from the extracted core's
+  own devices, and reaches each such capacitor through an extra port of its block. Blocks from the
+  extracted devices alone gave -4.85 dB, and with the extra ports the model reads 58.15 dB
+  (-1.06 dB), and -1.14 and -0.55 dB at slow and fast (`make psr-curves`). The model still misses
+  the transistors' rise between 10 and 300 kHz, where no row compares them (61.3 against 63.4 dB at
+  10 kHz, typical).
+- Also seen: the C_FI fault drawn as a 5.77 um wide capacitor stopped the extraction (SENSE and HP
+  shorted), because the layout script cannot draw so narrow a cmim. The fault now draws C_FI as an
+  18.25 um square, a tenth of the area, and rebuilds the layout.
