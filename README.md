@@ -66,9 +66,9 @@ of the layout with its parallel fingers merged by layout/merge_fingers.py, every
 kept. The other blocks are simulated from their schematics. The corners are typical (tt, 3.0 V,
 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), and "worst" is the worst corner and
 condition of each row. Every figure below comes from `signoff run` in a clean clone of commit
-d6be6c8 (.ci/run with an empty HOME), except the model's, which come from `signoff sim
-signoff/mast_quiet.toml model --corner typical` on commit f6a2bbf. That CI run ended with exit 0,
-ldo_core at SIGNOFF PASS and mast_quiet at SIGNOFF OPEN with only rows of signoff/pending failing.
+633eb3a (.ci/run with an empty HOME), and equals that of the same run on d6be6c8, which had no model
+bench yet. The CI run on 633eb3a ended with exit 0, ldo_core at SIGNOFF PASS and mast_quiet at
+SIGNOFF OPEN with only rows of signoff/pending failing, and four of its five faults caught.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -116,34 +116,35 @@ from 10 Hz to 100 MHz (`make psr-curves`) lies within 1.14 dB of the extracted c
 every corner, and its trim-yield sweep (`make yield`, doc/yield.md) gives 100.00% within ±1.5% in
 both ranges.
 
-The whole CI run took 1608 s on 8 cores on commit d6be6c8. The bench times of
-signoff/mast_quiet.toml in that run, from `python3 doc/bench_times.py`, summed over each bench's
-runs (the model bench, added after it, takes about 1.1 CPU-minutes, and the C_FI fault rebuilds the
-layout and reruns it once):
+The whole CI run took 1956 s on 8 cores on commit 633eb3a, over the 30 minutes that CI aims at,
+while other simulations shared the machine (1608 s on d6be6c8, without the model bench and two of
+the faults). The bench times of signoff/mast_quiet.toml in the run on 633eb3a, from
+`python3 doc/bench_times.py`, summed over each bench's runs:
 
 | Bench | Runs | Run time, summed (min) | Longest run (min) |
 |---|---|---|---|
-| dropout | 2 | 5.6 | 5.1 |
-| flow | 1 | 0.8 | 0.8 |
-| iq | 1 | 1.1 | 1.1 |
+| dropout | 2 | 6.2 | 5.7 |
+| flow | 1 | 1.5 | 1.5 |
+| iq | 1 | 2.0 | 2.0 |
 | junctions | 1 | 0.0 | 0.0 |
-| leakage | 6 | 1.3 | 0.2 |
-| limit_loop | 24 | 8.7 | 0.6 |
-| load_step | 6 | 10.2 | 2.9 |
-| loop | 72 | 15.5 | 1.2 |
-| nobias | 3 | 0.8 | 0.3 |
-| powerup | 6 | 19.4 | 3.3 |
-| psr | 6 | 2.0 | 0.7 |
+| leakage | 6 | 2.4 | 0.5 |
+| limit_loop | 24 | 13.3 | 0.8 |
+| load_step | 6 | 12.5 | 3.4 |
+| loop | 72 | 23.3 | 2.2 |
+| model | 1 | 1.6 | 1.6 |
+| nobias | 3 | 0.7 | 0.3 |
+| powerup | 6 | 26.2 | 4.5 |
+| psr | 6 | 1.9 | 0.8 |
 | sar | 1 | 0.0 | 0.0 |
-| second_state | 6 | 4.4 | 0.8 |
-| short | 3 | 10.1 | 3.4 |
-| sink_loop | 12 | 2.3 | 0.3 |
-| startup | 6 | 0.5 | 0.1 |
-| stress | 12 | 37.6 | 4.1 |
-| system | 3 | 46.8 | 15.7 |
-| trim | 60 | 47.6 | 1.2 |
-| vclamp_step | 3 | 1.0 | 0.3 |
-| vfb_coupling | 6 | 2.7 | 1.0 |
+| second_state | 6 | 3.6 | 0.7 |
+| short | 3 | 8.3 | 2.9 |
+| sink_loop | 12 | 2.0 | 0.3 |
+| startup | 6 | 0.4 | 0.1 |
+| stress | 12 | 40.3 | 3.7 |
+| system | 3 | 58.5 | 19.5 |
+| trim | 60 | 60.1 | 1.7 |
+| vclamp_step | 3 | 0.8 | 0.3 |
+| vfb_coupling | 6 | 2.3 | 0.8 |
 
 The core's layout is one row of the kit's PCells under a Metal4 channel, 2207 um by 146 um
 (0.322 mm²), with the pass array in the middle and the sense finger at its centre. VFB and VREF run

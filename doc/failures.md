@@ -488,6 +488,10 @@ simulations at the corner named, run with `signoff sim`.
   at 55 mA then gave values; typical (200 mOhm, 1.2 V range) and fast (10 mOhm, 1.8 V range) still
   fail in the V loop's ac run, so the near-limit rows are on signoff/pending. The 60 runs of the
   loop rows gave the same figures as before.
+- Also tried: the V loop's injection resistor RCV at 1 mOhm from the start, so that the bench's op
+  and the V loop's ac run solve the same circuit. At 55 mA the typical run then solved (11 of 12),
+  but the I loop's ac run at fast still failed, and of the 60 runs of the loop rows the fast run at
+  20 mA, 1.2 V range and 10 mOhm lost its V-loop data. It was not kept.
 
 ## Dropout sweep at light load and cold
 
