@@ -499,8 +499,9 @@ simulations at the corner named, run with `signoff sim`.
   at VIN - 1.01 V with the limiter's integrator off its rest level.
 - Fix: the gate's node set follows the load as a square-law pass device would (VIN - 0.61 V less
   0.24 V times the square root of the load over 20 mA). At typical, slow and fast, 10 of the 12 runs
-  at 55 mA then gave values; typical (200 mOhm, 1.2 V range) and fast (10 mOhm, 1.8 V range) still
-  fail in the V loop's ac run, so the near-limit rows are on signoff/pending. The 60 runs of the
+  at 55 mA then gave values. At typical (200 mOhm, 1.2 V range) the bench's own op still fails, and
+  at fast (10 mOhm, 1.8 V range) the I loop's ac run does (CI on 2382740), so the near-limit rows
+  are on signoff/pending. The 60 runs of the
   loop rows gave the same figures as before.
 - Also seen: the limiter does not act at 55 mA. LIM sits at 0.10 V (slow) and 0.16 V (fast) in the
   1.8 V range, and the limiter's fourth attempt (failure notes, 'Limit loop on the extracted core')
