@@ -38,10 +38,6 @@ Rtrim3 t3_src trim3 1k
 Rtrim4 t4_src trim4 1k
 Rclk clk_src cmp_clk 1k
 
-* bleeds ramped off, as in the iq bench
-Ibleed vout 0 pwl(0 1m 100u 1m 700u 0)
-Ibleed_ref vout_ref 0 pwl(0 1m 100u 1m 700u 0)
-
 * output capacitor
 Cout vout cout_esr 1u
 Resr cout_esr cout_esl {esr}
@@ -101,10 +97,11 @@ Xcompare vcl vlogic 0 vout vtarget clkh cmp_out comparator
 * leaves only the divider to pull them down (1.8184 V at 300 us, typical), so the first point holds
 * both outputs and both comparators' latches as the iq bench does.
 .include $ROOT/benches/lib/near_regulation.sp
+.include $ROOT/benches/lib/no_load_start.sp
 .nodeset v(vout_ref)={vrange} v(e)={vdd-1.6} v(g)={vdd-0.85} v(vfb)=0.6 v(vcl)={min(vdd-0.05, 2.73)}
 .nodeset v(tsw)=0
-
-.ic v(vout)={vrange} v(vout_ref)={vrange} v(xboard.xdut.xcompare.q)=0 v(xcompare.q)=0
+Ibleed_ref vout_ref 0 pwl(0 1m 100u 1m 700u 0)
+.ic v(vout_ref)={vrange} v(xcompare.q)=0
 
 .option method=gear reltol=1e-4
 .control
