@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from mast_quiet.measure import MeasurementError, load_wrdata, phase_margin, psr_db  # noqa: E402
 from mast_quiet.model import (RESPONSES, ModelError, Regulator, fit_parameters, load_parameters,  # noqa: E402
                               sweep, write_parameters)
+from mast_quiet.spice_number import spice_number  # noqa: E402
 from trim import environment  # noqa: E402
 
 BLOCKS = ["ota", "follower", "pass_array", "iloop_gi"]
@@ -34,16 +35,6 @@ TITLE = {"blocks": "Model parameters from the core's blocks", "psr": "Supply rej
 
 class BenchError(Exception):
     pass
-
-
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
-    text = text.lower()
-    if text.endswith("meg"):
-        return float(text[:-3]) * 1e6
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 def subcircuits(text):
@@ -87,7 +78,7 @@ def wiring(netlist):
         words = line.split()
         if len(words) < 4 or not words[0].upper().startswith("C"):
             continue
-        farads = spice_value(words[3])
+        farads = spice_number(words[3])
         total += farads
         ends = [word.lower() for word in words[1:3]]
         owners = []
@@ -289,7 +280,7 @@ def board_network():
         match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", text)
         if not match:
             raise BenchError(f"board.sp has no {name}")
-        values[key] = spice_value(match.group(1))
+        values[key] = spice_number(match.group(1))
     return values
 
 
@@ -312,7 +303,7 @@ def main():
     top, inside, extra, left_out, total = wiring(netlist)
     if not with_wiring:
         top, inside, extra = [], {block: [] for block in BLOCKS}, {block: set() for block in BLOCKS}
-    placed = sum(spice_value(line.split()[3]) for line in top + sum(inside.values(), []))
+    placed = sum(spice_number(line.split()[3]) for line in top + sum(inside.values(), []))
     defined = subcircuits(netlist)
     if with_devices and not any(block in defined for block in BLOCKS):
         blocks, devices, dummies = extracted_blocks(netlist, inside)

@@ -5,8 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+sys.path.insert(0, str(ROOT / "python"))
+from mast_quiet.spice_number import spice_number  # noqa: E402
+
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -15,10 +16,10 @@ class NetlistError(Exception):
 
 
 def number(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise NetlistError(f"{where}: '{text}' is no number")
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise NetlistError(f"{where}: '{text}' is no number") from None
 
 
 def logical_lines(text):

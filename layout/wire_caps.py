@@ -5,6 +5,8 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from mast_quiet.spice_number import spice_number  # noqa: E402
 
 # wire loads that the core's schematic carried until the benches took its extraction
 ESTIMATES = {"E": 10e-15, "G": 0.5e-12, "SENSE": 50e-15}
@@ -13,12 +15,6 @@ ESTIMATES = {"E": 10e-15, "G": 0.5e-12, "SENSE": 50e-15}
 # Every femtofarad from VFB or VREF to a net that moves with VIN, from VBP to any
 # net but VIN and from VBN to any net but VSS shows in vfb_coupling.
 SHIELDED = ["VFB", "VREF", "VBP", "VBN"]
-
-
-def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    text = text.lower().rstrip("f") if text.lower().endswith("ff") else text.lower()
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def main():
@@ -33,7 +29,7 @@ def main():
         words = line.split()
         if len(words) < 4 or not words[0].upper().startswith("C"):
             continue
-        first, second, farads = words[1].upper(), words[2].upper(), value(words[3])
+        first, second, farads = words[1].upper(), words[2].upper(), spice_number(words[3])
         for net, other in ((first, second), (second, first)):
             total[net] += farads
             pairs[net, other] += farads
