@@ -7,8 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from mast_quiet.measure import MeasurementError  # noqa: E402
-from mast_quiet.transient import crossings, load_traces, settling_margin, settling_time, window_mean  # noqa: E402
+from mast_quiet.transient import (crossings, load_traces, settling_margin, settling_time, window_mean,  # noqa: E402
+                                  written_traces)
 
+DECK = Path(__file__).resolve().parent / "system.sp"
 STEP_AT = 100e-6
 SETTLED = (180e-6, 190e-6)
 FINAL = (380e-6, 400e-6)
@@ -43,7 +45,7 @@ def settling_margins(time, traces):
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, traces = load_traces(run / "system.txt", ["vout", "done", "vlogic"] + BITS + ["clk"])
+        time, traces = load_traces(run / "system.txt", written_traces(DECK, "system.txt"))
         vout = traces["vout"]
         settled = window_mean(time, vout, *SETTLED)
         half = 0.5 * traces["vlogic"][-1]
@@ -72,7 +74,7 @@ def main():
         margins = settling_margins(time, traces)
     except MeasurementError as error:
         print(f"system_post: settling margins not measured: {error}", file=sys.stderr)
-        return 0
+        return 1
     for bit, margin in zip(BITS, margins):
         print(f"settle_margin_{bit}_us = {margin * 1e6:.2f}")
     print(f"settle_margin_us = {min(margins) * 1e6:.2f}")

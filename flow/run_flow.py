@@ -14,7 +14,6 @@ from mast_quiet.flow_reports import derate_pct, route_violations, worst_slack  #
 from mast_quiet.measure import MeasurementError  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
-WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sar_trim"
 JOBS = 2
@@ -26,16 +25,20 @@ def main():
         print("run_flow: FLOW_HOME does not point at the OpenROAD flow", file=sys.stderr)
         return 1
 
+    # work in signoff's run folder, or in build/flow for `make flow`
+    run = os.environ.get("SIGNOFF_DIR")
+    work = Path(run).resolve() / "flow" if run else ROOT / "build" / "flow"
+
     # start from an empty work folder, since make would keep results of an older configuration
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
     # Run the flow from synthesis to its final report. The stock `make lvs` fails as installed, so it
     # is not run.
-    print(f"run_flow: {DESIGN} on {PLATFORM}, work in {WORK.relative_to(ROOT)}", flush=True)
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
+    print(f"run_flow: {DESIGN} on {PLATFORM}, work in {work}", flush=True)
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={JOBS}"]
-    with open(WORK / "make.log", "w") as log:
+    with open(work / "make.log", "w") as log:
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             log.write(line)
@@ -43,13 +46,13 @@ def main():
                 print(f"run_flow: {line.strip()}", flush=True)
         status = process.wait()
     if status != 0:
-        print(f"run_flow: the flow stopped with status {status}, see {WORK / 'make.log'}", file=sys.stderr)
+        print(f"run_flow: the flow stopped with status {status}, see {work / 'make.log'}", file=sys.stderr)
         return 1
 
     # read the figures from the flow's reports
-    reports = WORK / "reports" / PLATFORM / DESIGN / "base"
-    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
-    results = WORK / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / DESIGN / "base"
     try:
         slack_slow = worst_slack(reports / "6_corner_slack.rpt", "slow")
         slack_fast = worst_slack(reports / "6_corner_slack.rpt", "fast")

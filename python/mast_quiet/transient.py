@@ -1,10 +1,23 @@
 """Settling and levels from ngspice transient data."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasurementError
+
+
+def written_traces(deck, data_file):
+    """Names of the vectors that the deck's wrdata line writes to data_file, in their order."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: no such deck")
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0] == "wrdata" and words[1] == data_file:
+            return [re.sub(r"^v\((.+)\)$", r"\1", word) for word in words[2:]]
+    raise MeasurementError(f"{deck}: no wrdata line writes {data_file}")
 
 
 def load_traces(path, names):

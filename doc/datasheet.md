@@ -87,14 +87,26 @@ CMP_CLK once per bit while the search sets TRIM4 to TRIM0 from the MSB. Each bit
 period (20 us at 50 kHz) for VOUT to settle. Stop the clock afterwards. The quiescent current below
 is given with the comparator stopped.
 
-## Device stress
+## Absolute ratings and device stress
 
-At 3.6 V in, a hold while IBIAS is missing takes the pass gate to VIN while VOUT is at VSS, so the
-pass array sees 3.6 V from gate to drain, above the 3.3 V that the process specification rates
-sg13_hv devices for. The same 3.6 V appears during power-up with VIN applied before IBIAS. Both rows
-are open (see Figures). With IBIAS applied before VIN, the largest gate voltage over power-up and a
-run at 3.6 V is 2.99 to 3.20 V at every corner. Apply IBIAS no later than VIN, or keep VIN at or
-below 3.3 V until IBIAS is present.
+The process specification rates sg13_hv devices for 3.3 V across their terminals. In regulation at
+3.6 V in, with IBIAS applied no later than VIN, the largest gate-source or gate-drain voltage of any
+device over power-up and a run with load, range and code steps is 2.99 to 3.20 V at every corner.
+Two off states exceed the rating at 3.6 V in, and they are ratings of the part, not figures that
+the design meets.
+
+| Condition | Devices | Largest voltage | Source | Run |
+|---|---|---|---|---|
+| VIN above IBIAS at power-up, or IBIAS missing, so HOLD_B holds G at VIN with VOUT at VSS | pass array, gate to drain | 3.600 V | extracted | CI on 8ed4938, stress bench, every corner |
+| IBIAS missing, VBP at VIN and VBN at VSS | bias mirror devices fed from VBP and VBN | 3.38 to 3.56 V | extracted | CI on 8ed4938, stress bench |
+| IBIAS applied no later than VIN | every device | 2.99 to 3.20 V | extracted | CI on 8ed4938, stress bench, every corner |
+
+With VOUT held at VSS the pass array's gate-to-drain voltage equals its gate level, so holding the
+array off puts the full input across it. A gate level at or under 3.3 V turns the 11 mm array partly
+on, which the hold would then have to sink from VOUT, and a stacked pass device would add a second
+device drop to the 300 mV dropout. Four attempts at the hold are recorded in doc/failures.md, and
+the rows gate_stress and hold_gate_stress are printed as unmet and out of reach. Apply IBIAS no
+later than VIN, or keep VIN at or below 3.3 V while IBIAS is missing.
 
 ## Figures
 
