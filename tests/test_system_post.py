@@ -52,3 +52,38 @@ def test_no_done_or_too_few_decisions_fail():
     time, traces = run(65e-6)
     with pytest.raises(MeasurementError, match="comparator edges"):
         system_post.settling_margins(time, traces)
+
+
+def write_run(folder, time, traces):
+    """Write the traces as the deck's wrdata line does, time and value for each vector."""
+    names = system_post.written_traces(system_post.DECK, "system.txt")
+    columns = []
+    for name in names:
+        columns += [time, traces.get(name, np.zeros_like(time))]
+    np.savetxt(folder / "system.txt", np.column_stack(columns))
+
+
+# DONE rises after only two decisions, so the margins of five cannot be computed.
+def test_run_without_margins_fails(tmp_path, monkeypatch, capsys):
+    time, traces = run(65e-6)
+    keep = slice(None, None, 100)
+    write_run(tmp_path, time[keep], {name: trace[keep] for name, trace in traces.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = system_post.main()
+    output = capsys.readouterr()
+    print(f"run without margins: exit {status}, {output.err.strip()}")
+    assert status == 1
+    assert "settle_margin_us" not in output.out
+    assert "settling margins not measured" in output.err
+
+
+def test_run_with_margins_passes(tmp_path, monkeypatch, capsys):
+    time, traces = run(300e-6)
+    keep = slice(None, None, 100)
+    write_run(tmp_path, time[keep], {name: trace[keep] for name, trace in traces.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = system_post.main()
+    output = capsys.readouterr()
+    print(output.out)
+    assert status == 0
+    assert "settle_margin_us = 10.00" in output.out
