@@ -23,7 +23,10 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 .include $ROOT/benches/lib/regulated_op.sp
 
 .control
-ac dec 40 10 100meg
+option keepopinfo
+set ac_sweep = ( dec 40 10 100meg )
+set ac_run = core_psr
+.include $ROOT/benches/lib/checked_ac.sp
 let h = v(vout) / v(xboard.vin)
 wrdata psr.txt h
 .endc

@@ -14,8 +14,7 @@ Rbn ibias vclean 20meg
 Vr vr0 0 0.6
 Rr vr0 vref 10k
 Vhold hold 0 0
-Vrng rng 0 {vrange}
-Vmode mode 0 {limload}
+Vtarget vtarget 0 {vrange}
 
 * bias and the core, with its loops brought out at ports
 XB vin 0 ibias vbn vbnc vbp vbpc bias
@@ -37,34 +36,35 @@ Iload vout 0 {iload}
 Rover vout ro {rover}
 RSO ro 0 1e12
 
-* breaks, each a DC path through L and an injection through C, opened and
-* closed by the 1 mOhm and 1 TOhm resistors from the control section
+* breaks, each a DC path through L and an injection through C
+* The control section opens and closes them by the resistors' ac values alone, so that every ac run
+* solves the same DC circuit with each injection node tied by 1 mOhm. Switched by their DC values,
+* the V loop's ac run at fast (20 mA, 1.2 V range, 10 mOhm) solved a second state with the gate at
+* VIN and VOUT at -0.65 V.
 Vinjv injv 0 dc 0 ac 0
 LBV vfb inp {lbreak}
-RBV vfb inp 1e12
+RBV vfb inp 1m ac=1e12
 CBV injv cv {cbreak}
-RCV cv inp 1e12
+RCV cv inp 1m ac=1e12
 Vinji inji 0 dc 0 ac 0
 LBI gref gin {lbreak}
-RBI hp gin 1m
+RBI hp gin 1m ac=1m
 CBI inji ci {cbreak}
-RCI ci gin 1e12
+RCI ci gin 1m ac=1e12
 LBR vout gref {lbreak}
-RBR vout gref 1m
+RBR vout gref 1m ac=1m
 CBR gref cr {cbreak}
-RCR cr 0 1e12
+RCR cr 0 1m ac=1e12
 
-* The limiter compares SENSE with VOUT, so both of its inputs are broken.
-* Each is held by a source set to its own DC level, because an inductor in the
-* reference path did not carry the threshold current at DC, and one beside a
-* 1 mOhm short made the AC solution jump at single frequencies.
+* The limiter compares SENSE with VOUT, so both of its inputs are broken. Each keeps a 1 mOhm
+* path at DC and is held to ground in AC, because an inductor in the reference path did not
+* carry the threshold current at DC, and one beside a 1 mOhm short made the AC solution jump
+* at single frequencies.
 Vinjl lin ls dc 0 ac 0
-RBS sense ls 1m
-Vls lss 0 dc 0
-RCS lss ls 1e12
-RBL vout lref 1m
-Vlref lrs 0 dc 0
-RCL lrs lref 1e12
+RBS sense ls 1m ac=1m
+RCS ls 0 1e12 ac=1e12
+RBL vout lref 1m ac=1m
+RCL lref 0 1e12 ac=1e12
 
 * Start the operating point near regulation, because from zero it can stop silently
 * in a transient solution with the output at a rail. The gate is set for the load: a square-law
@@ -74,89 +74,78 @@ RCL lrs lref 1e12
 .param vgate={vdd - 0.61 - 0.24 * sqrt(max(iload, 1e-4) / 0.02)}
 .nodeset v(vout)={vrange} v(e)={vdd-1.6} v(xcore.g)={vgate}
 
+.csparam limload={limload}
+
 .control
 set wr_singlescale
+option keepopinfo
+set ac_sweep = ( dec 40 10m 100meg )
 
-* V loop, I loop closed
-op
-let regerr = abs(v(vout)/v(rng) - 1)
-let dolimit = v(mode)
-alter RCV = 1m
-alter Vinjv acmag = 1
-ac dec 40 10m 100meg
-let tv = -v(vfb)/v(inp)
-if op1.regerr < 0.05
+if limload < 0.5
+
+  * V loop, I loop closed
+  alter RCV ac = 1m
+  alter Vinjv acmag = 1
+  set ac_run = vloop
+  .include $ROOT/benches/lib/checked_ac.sp
+  let tv = -v(vfb)/v(inp)
   wrdata loop_v.txt tv
-else
-  echo "loop: output not regulated at the operating point"
-end
 
-* I loop, V loop opened in AC
-alter Vinjv acmag = 0
-alter RBI = 1e12
-alter RCI = 1m
-alter RBR = 1e12
-alter RCR = 1m
-alter Vinji acmag = 1
-ac dec 40 10m 100meg
-let ti = -(v(hp)-v(vout))/v(gin)
-if op1.regerr < 0.05
+  * I loop, V loop opened in AC
+  alter Vinjv acmag = 0
+  alter RBI ac = 1e12
+  alter RCI ac = 1m
+  alter RBR ac = 1e12
+  alter RCR ac = 1m
+  alter Vinji acmag = 1
+  set ac_run = iloop
+  .include $ROOT/benches/lib/checked_ac.sp
+  let ti = -(v(hp)-v(vout))/v(gin)
   wrdata loop_i.txt ti
-end
 
-* limit loop, load set to draw 80 mA, or a 0.2 Ohm short with lshort=1, run with limload=1
-if op1.dolimit > 0.5
-  alter Vinji acmag = 0
-  alter RCV = 1e12
-  alter RBV = 1m
-  alter RCI = 1e12
-  alter RBI = 1m
-  alter RCR = 1e12
-  alter RBR = 1m
+else
+
+  * limit loop, load set to draw 80 mA, or a 0.2 Ohm short with lshort=1
+  * The output is then below its range, so each run checks instead that the limiter holds the sense
+  * voltage near its threshold. A limit out of control then fails the rows instead of passing as a
+  * loop that never crosses.
   alter Iload dc = 0
   alter RSO = 1m
-  op
-  let voutdc = v(vout)
-  let sensedc = v(sense)
-  let limit_ma = v(ro) * 1e6
-  let limsense = v(sense) - v(vout)
-  print limit_ma
-  * Write no loop data unless the limiter holds the sense voltage near its threshold,
-  * so that a limit out of control fails the rows instead of passing as a loop that never crosses.
-  let limok = (limsense gt 0.25) * (limsense lt 0.35)
-  if op2.limok < 0.5
-    echo "loop: current limit not in control, sense voltage $&limsense V"
-  end
-  alter Vlref dc = $&voutdc
-  alter Vls dc = $&sensedc
-  alter RBL = 1e12
-  alter RCL = 1m
+  alter RBV ac = 1m
+  alter RBL ac = 1e12
+  alter RCL ac = 1m
   alter Vinjl acmag = 1
-  op
-  ac dec 40 10m 100meg
+  set ac_run = limit
+  set op_check = "(v(sense) - v(vout) gt 0.25) and (v(sense) - v(vout) lt 0.35)"
+  .include $ROOT/benches/lib/checked_ac.sp
   let tl = -(v(sense)-v(vout))/v(lin)
-  if op2.limok > 0.5
-    wrdata loop_limit.txt tl
-  end
+  wrdata loop_limit.txt tl
+
+  * print the limit current and sense voltage
+  setplot previous
+  let limit_ma = v(ro) * 1e6
+  let limit_sense_v = v(sense) - v(vout)
+  print limit_ma limit_sense_v
+  setplot next
 
   * I loop alone at the limit's operating point, where g_mP is about 1.85 times that at 20 mA,
   * with the limit and V loops opened in AC
   alter Vinjl acmag = 0
-  alter RBS = 1e12
-  alter RCS = 1m
-  alter RBV = 1e12
-  alter RCV = 1m
-  alter RBI = 1e12
-  alter RCI = 1m
-  alter RBR = 1e12
-  alter RCR = 1m
+  alter RBS ac = 1e12
+  alter RCS ac = 1m
+  alter RBV ac = 1e12
+  alter RCV ac = 1m
+  alter RBI ac = 1e12
+  alter RCI ac = 1m
+  alter RBR ac = 1e12
+  alter RCR ac = 1m
   alter Vinji acmag = 1
-  ac dec 40 10m 100meg
+  set ac_run = ilimit
+  set op_check = "(v(sense) - v(vout) gt 0.25) and (v(sense) - v(vout) lt 0.35)"
+  .include $ROOT/benches/lib/checked_ac.sp
   let til = -(v(hp)-v(vout))/v(gin)
-  if op2.limok > 0.5
-    wrdata loop_ilimit.txt til
-  end
-end
+  wrdata loop_ilimit.txt til
 
+end
 .endc
 .end

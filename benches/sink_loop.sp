@@ -12,7 +12,7 @@ Rbn ibias vclean 20meg
 Vr vr0 0 0.6
 Rr vr0 vref 10k
 Vhold hold 0 0
-Vrng rng 0 {vrange}
+Vtarget vtarget 0 {vrange}
 
 * bias and the core, its ports joined as in ldo_top
 XB vin 0 ibias vbn vbnc vbp vbpc bias
@@ -42,16 +42,16 @@ Ileak 0 vout {ileak}
 
 * breaks at the sink's detector gate, the only load on E outside the core, and at the OTA's
 * VFB input, each a DC path through L and an injection through C, opened and closed by the
-* 1 mOhm and 1 TOhm resistors from the control section
+* resistors' ac values alone, so that both ac runs solve the same DC circuit
 LBE e es {lbreak}
-RBE e es 1m
+RBE e es 1m ac=1m
 CBE inje ce {cbreak}
-RCE ce es 1e12
+RCE ce es 1m ac=1e12
 Vinje inje 0 dc 0 ac 0
 LBV vfb inp {lbreak}
-RBV vfb inp 1m
+RBV vfb inp 1m ac=1m
 CBV injv cv {cbreak}
-RCV cv inp 1e12
+RCV cv inp 1m ac=1e12
 Vinjv injv 0 dc 0 ac 0
 
 * Start near regulation with E high, since the array is almost cut off
@@ -60,49 +60,46 @@ Vinjv injv 0 dc 0 ac 0
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
-op
-let regerr = abs(v(vout)/v(rng) - 1)
-let isink = i(vsink)
-let isink_ua = isink * 1e6
-let ve = v(e)
-let vg_gap_mv = (v(vin) - v(xcore.g)) * 1e3
-echo "sink_ua = $&isink_ua"
-echo "sink_e_v = $&ve"
-echo "sink_gate_gap_mv = $&vg_gap_mv"
-
-* Write no data unless the output regulates and the sink carries current, so that a sink
-* left off fails the rows instead of passing as a loop that never crosses unity.
-let sinking = (regerr lt 0.02) * (isink gt 1e-6)
-if sinking < 0.5
-  echo "sink_loop: output not regulated by the sink at the operating point"
-end
+option keepopinfo
+set ac_sweep = ( dec 40 10m 100meg )
 
 * sink path alone, V loop through the pass array closed
-alter RBE = 1e12
-alter RCE = 1m
+* Each run also needs the sink to carry current, or a sink left off would pass as a loop that
+* never crosses unity.
+alter RBE ac = 1e12
+alter RCE ac = 1m
 alter Vinje acmag = 1
-ac dec 40 10m 100meg
+set ac_run = sink
+set op_check = "(abs(v(vout) / v(vtarget) - 1) lt 0.02) and (i(vsink) gt 1e-6)"
+.include $ROOT/benches/lib/checked_ac.sp
 let ts = -v(e)/v(es)
 let ts_peak = vecmax(mag(ts))
-if op1.sinking > 0.5
-  if ts_peak > 1
-    wrdata sink_loop.txt ts
-  else
-    echo "sink_loop: the sink path stays under unity gain, its detector is saturated or off"
-  end
+
+* print the sink's operating point
+setplot previous
+let sink_ua = i(vsink) * 1e6
+let sink_e_v = v(e)
+let sink_gate_gap_mv = (v(vin) - v(xcore.g)) * 1e3
+print sink_ua sink_e_v sink_gate_gap_mv
+setplot next
+
+if ts_peak > 1
+  wrdata sink_loop.txt ts
+else
+  echo "sink_loop: the sink path stays under unity gain, its detector is saturated or off"
 end
 
 * every path from VFB to VOUT, sink and pass array together
 alter Vinje acmag = 0
-alter RCE = 1e12
-alter RBE = 1m
-alter RBV = 1e12
-alter RCV = 1m
+alter RCE ac = 1e12
+alter RBE ac = 1m
+alter RBV ac = 1e12
+alter RCV ac = 1m
 alter Vinjv acmag = 1
-ac dec 40 10m 100meg
+set ac_run = leak
+set op_check = "(abs(v(vout) / v(vtarget) - 1) lt 0.02) and (i(vsink) gt 1e-6)"
+.include $ROOT/benches/lib/checked_ac.sp
 let tv = -v(vfb)/v(inp)
-if op1.sinking > 0.5
-  wrdata leak_loop.txt tv
-end
+wrdata leak_loop.txt tv
 .endc
 .end

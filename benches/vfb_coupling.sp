@@ -18,10 +18,13 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 .control
 save v(vout) v(xboard.vin) v(xboard.xdut.vfb) v(vtarget) v(xboard.xdut.vcl) v(xboard.xdut.vsel)
 echo "vfb_coupling: VCL $&v(xboard.xdut.vcl) V, VSEL $&v(xboard.xdut.vsel) V"
-echo "vfb_coupling: ripple on the supply"
+option keepopinfo
+set ac_sweep = ( lin 1 1meg 1meg )
 
 * ripple on the supply
-ac lin 1 1meg 1meg
+echo "vfb_coupling: ripple on the supply"
+set ac_run = supply
+.include $ROOT/benches/lib/checked_ac.sp
 let vfb1 = v(xboard.xdut.vfb)
 let vout1 = v(vout)
 let vin1 = v(xboard.vin)
@@ -31,7 +34,8 @@ set supply_run = $curplot
 echo "vfb_coupling: current into the output, supply quiet"
 alter vsup acmag = 0
 alter iprobe acmag = 1m
-ac lin 1 1meg 1meg
+set ac_run = output
+.include $ROOT/benches/lib/checked_ac.sp
 let vfb2 = v(xboard.xdut.vfb)
 let vout2 = v(vout)
 let vin2 = v(xboard.vin)
