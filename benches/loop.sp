@@ -38,9 +38,7 @@ RSO ro 0 1e12
 
 * breaks, each a DC path through L and an injection through C
 * The control section opens and closes them by the resistors' ac values alone, so that every ac run
-* solves the same DC circuit with each injection node tied by 1 mOhm. Switched by their DC values,
-* the V loop's ac run at fast (20 mA, 1.2 V range, 10 mOhm) solved a second state with the gate at
-* VIN and VOUT at -0.65 V.
+* solves the same DC circuit, with each injection node tied by 1 mOhm.
 Vinjv injv 0 dc 0 ac 0
 LBV vfb inp {lbreak}
 RBV vfb inp 1m ac=1e12
