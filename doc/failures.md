@@ -546,3 +546,38 @@ simulations at the corner named, run with `signoff sim`.
 - Also seen: the C_FI fault drawn as a 5.77 um wide capacitor stopped the extraction (SENSE and HP
   shorted), because the layout script cannot draw so narrow a cmim. The fault now draws C_FI as an
   18.25 um square, a tenth of the area, and rebuilds the layout.
+
+## Loop gain read on a re-solved operating point
+
+- Seen: in CI on 0106825, `loop` at fast (20 mA, 1.2 V range, 10 mOhm) read a V-loop phase margin
+  of 180 degrees with a peak loop gain of 5.6e-5, against 1,574 or more in every other run. The
+  bench's deck, run by hand at the same case with keepopinfo set (run not kept), showed the bench's op at
+  VOUT 1.1933 V, while the V loop's ac run had solved its own operating point again and landed at
+  VOUT -0.650 V with the gate at VIN, and read the same peak gain.
+  `loop_post.py` read the loop that never reached unity gain as 180 degrees, which met the row.
+- Cause: every ac analysis solves its operating point again from the node set, and the regulator has
+  more than one DC solution. The bench checked regulation at its own op, not at the state that each
+  ac run used, and its breaks were switched by their DC resistances, so each ac run also solved a
+  slightly different DC circuit.
+- Fix: the breaks are switched by their ac resistances alone, so every ac run solves the same DC
+  circuit, and every ac run of `loop`, `sink_loop`, `psr`, `core_psr` and `vfb_coupling` goes through
+  `benches/lib/checked_ac.sp`. It keeps the ac run's own operating point (option keepopinfo), checks
+  VOUT there against 2% of the target (the sense voltage for the limit loop, and the sink current
+  for `sink_loop`), retries once from source stepping, and otherwise stops the run. `loop_post.py`
+  now fails a loop that should have gain and never reaches unity, and prints its peak gain.
+- Result: `signoff sim signoff/mast_quiet.toml loop` (extracted core) gave values in all 24 runs at
+  each of typical, slow and fast. The fast 20 mA, 1.2 V range, 10 mOhm case reads 66.81 degrees (peak
+  gain 8448). At 200 mOhm the I loop's ac run first landed at VOUT -0.650 V through dynamic gmin
+  stepping, and the retry from source stepping regulated at 1.1933 V (68.40 degrees), the only retry
+  in the 72 runs. The two 55 mA runs that had no value now read 92.67 degrees on the V loop and
+  55.97 on the I loop (typical, 1.2 V range, 200 mOhm) and 62.03 and 44.20 degrees (fast, 1.8 V
+  range, 10 mOhm).
+- Not mended: `signoff sim signoff/mast_quiet.toml psr --corner typical,slow,fast --samples 8` still
+  finds no regulated operating point in 4 of 24 runs (typical samples 1 and 8, slow sample 2, fast
+  sample 4), the same count as before, and the other 20 read 57.40 to 60.43 dB at 1 MHz. In each of
+  the three samples probed, Newton, gmin stepping and source stepping fail, and the transient
+  operating point that ngspice falls back to ends with the limiter's integrator engaged: VOUT
+  0.584 V and TSW 1.29 V (typical sample 1), 0.807 V and 1.17 V (typical sample 8), -0.379 V and
+  1.20 V (fast sample 4). In slow sample 2 the transient operating point itself failed. Gmin and
+  source stepping in 100 steps each, and source stepping alone, gave the same state or none on
+  typical sample 1 (runs not kept).
