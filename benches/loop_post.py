@@ -10,9 +10,11 @@ from mast_quiet.measure import MeasurementError, load_wrdata, phase_margin  # no
 
 # The I loop's gain follows the pass array's transconductance, which falls with the load, so at
 # 1 mA and under it stays below unity at every frequency (peak 0.052 at 0.1 mA and 0.50 at 1 mA,
-# fast). Such a loop cannot encircle -1 and keeps 180 degrees. A peak under 0.01 is a dead loop.
-# Every other loop has the V loop's DC gain or the limiter's integrator in it and must cross.
-BELOW_UNITY_FLOOR = {"iloop": 0.01}
+# fast). In a 0.2 Ohm short the output hardly moves, and the I loop at the limit peaks at 0.0081
+# (fast) to 0.0116 (slow). Such loops cannot encircle -1 and keep 180 degrees. A peak under a
+# tenth of these is a dead loop. Every other loop has the V loop's DC gain or the limiter's
+# integrator in it and must cross.
+BELOW_UNITY_FLOOR = {"iloop": 0.005, "iloop_limit": 0.0008}
 
 
 def loop_figures(data, figure):

@@ -47,14 +47,15 @@ def test_loop_below_unity_fails(tmp_path, monkeypatch, capsys, figure):
     assert "never reaches unity gain" in output.err
 
 
-def test_iloop_below_unity_reads_180(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("loop", ["iloop", "iloop_limit"])
+def test_iloop_below_unity_reads_180(tmp_path, monkeypatch, capsys, loop):
     simulate("loop_below_unity", tmp_path)
-    status = run_post(monkeypatch, tmp_path, "loop_below_unity.txt:pm_iloop_deg")
+    status = run_post(monkeypatch, tmp_path, f"loop_below_unity.txt:pm_{loop}_deg")
     output = capsys.readouterr()
     print(output.out)
     assert status == 0
-    assert "pm_iloop_deg = 180.00" in output.out
-    assert "iloop_peak_gain = 0.2" in output.out
+    assert f"pm_{loop}_deg = 180.00" in output.out
+    assert f"{loop}_peak_gain = 0.2" in output.out
 
 
 def test_crossing_loop_is_scored(tmp_path, monkeypatch, capsys):
