@@ -571,7 +571,10 @@ simulations at the corner named, run with `signoff sim`.
   stepping, and the retry from source stepping regulated at 1.1933 V (68.40 degrees), the only retry
   in the 72 runs. The two 55 mA runs that had no value now read 92.67 degrees on the V loop and
   55.97 on the I loop (typical, 1.2 V range, 200 mOhm) and 62.03 and 44.20 degrees (fast, 1.8 V
-  range, 10 mOhm).
+  range, 10 mOhm). `limit_loop` gave values in all 24 runs at the three corners. In a 0.2 Ohm short
+  the I loop at the limit stays below unity gain (peak 0.0081 at fast to 0.0116 at slow), so
+  `loop_post.py` lets that loop, like the I loop at light load, read 180 degrees above a floor of a
+  tenth of its lowest peak.
 - Not mended: `signoff sim signoff/mast_quiet.toml psr --corner typical,slow,fast --samples 8` still
   finds no regulated operating point in 4 of 24 runs (typical samples 1 and 8, slow sample 2, fast
   sample 4), the same count as before, and the other 20 read 57.40 to 60.43 dB at 1 MHz. In each of
