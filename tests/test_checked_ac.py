@@ -11,7 +11,10 @@ FRAGMENT = ROOT / "benches" / "lib" / "checked_ac.sp"
 
 
 def run_deck(folder, supply, control):
-    """Run a divider whose output should sit at VTARGET, 1.2 V, with the given control lines."""
+    """Run a divider whose output should sit at VTARGET, 1.2 V, with the given control lines.
+
+    Vclamp drives a diode, so that altered to 100 V it leaves no operating point.
+    """
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the checked ac tests"
     deck = Path(folder) / "checked.cir"
@@ -20,6 +23,9 @@ Vtarget vtarget 0 1.2
 Vsupply supply 0 dc {supply} ac 1
 Rtop supply vout 1k
 Rbottom vout 0 1g
+Vclamp clamp 0 0
+Dclamp clamp 0 diode
+.model diode d is=1e-14
 .control
 set ac_sweep = ( lin 1 1k 1k )
 {control}
@@ -76,3 +82,17 @@ wrdata second.txt v(vout)""")
     assert result.returncode == 1
     assert (tmp_path / "first.txt").is_file()
     assert not (tmp_path / "second.txt").exists()
+
+
+def test_failed_operating_point_stops(tmp_path):
+    result = run_deck(tmp_path, 1.2, f"""option keepopinfo
+set ac_run = first
+.include {FRAGMENT}
+wrdata first.txt v(vout)
+alter Vclamp dc = 100
+set ac_run = failed
+.include {FRAGMENT}
+wrdata failed.txt v(vout)""")
+    assert result.returncode == 1
+    assert (tmp_path / "first.txt").is_file()
+    assert not (tmp_path / "failed.txt").exists()

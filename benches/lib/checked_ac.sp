@@ -17,26 +17,48 @@ if $?op_check eq 0
 end
 
 * run the analysis and check its operating point
+* An ac run whose operating point fails makes no plot at all, and the plot before the current one is
+* then an older operating point, so the plot name is compared first.
+set ac_before = $curplot
 ac $ac_sweep
-setplot previous
-echo "$ac_run: ac operating point, VOUT $&v(vout) V, VTARGET $&v(vtarget) V"
-let op_good = 0
-let op_good = $op_check
-
-* retry from source stepping
-if op_good eq 0
-  echo "$ac_run: operating point missed, retrying from source stepping"
-  option gminsteps=0
-  ac $ac_sweep
-  option gminsteps=1
+set ac_state = missed
+strcmp ac_same $curplot $ac_before
+if $ac_same ne 0
   setplot previous
   echo "$ac_run: ac operating point, VOUT $&v(vout) V, VTARGET $&v(vtarget) V"
   let op_good = 0
   let op_good = $op_check
+  if op_good ne 0
+    set ac_state = good
+  end
+  setplot next
 end
-if op_good eq 0
+
+* retry from source stepping
+strcmp ac_missed $ac_state missed
+if $ac_missed eq 0
+  echo "$ac_run: operating point missed, retrying from source stepping"
+  option gminsteps=0
+  set ac_before = $curplot
+  ac $ac_sweep
+  option gminsteps=1
+  strcmp ac_same $curplot $ac_before
+  if $ac_same ne 0
+    setplot previous
+    echo "$ac_run: ac operating point, VOUT $&v(vout) V, VTARGET $&v(vtarget) V"
+    let op_good = 0
+    let op_good = $op_check
+    if op_good ne 0
+      set ac_state = good
+    end
+    setplot next
+  end
+end
+
+* stop a run that missed twice
+strcmp ac_missed $ac_state missed
+if $ac_missed eq 0
   echo "$ac_run: the ac run's operating point fails its check, so the run is void"
   quit 1
 end
 unset op_check
-setplot next
