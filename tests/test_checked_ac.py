@@ -96,3 +96,29 @@ wrdata failed.txt v(vout)""")
     assert result.returncode == 1
     assert (tmp_path / "first.txt").is_file()
     assert not (tmp_path / "failed.txt").exists()
+
+
+@pytest.mark.parametrize("clamp, status", [(0, 0), (100, 1)])
+def test_regulated_op_refuses_a_failed_op(tmp_path, clamp, status):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for the checked ac tests"
+    deck = tmp_path / "regulated.cir"
+    deck.write_text(f"""Divider against a target, through regulated_op.sp
+Vtarget vtarget 0 1.2
+Vsupply supply 0 1.2
+Rtop supply vout 1k
+Rbottom vout 0 1g
+Vclamp clamp 0 {clamp}
+Dclamp clamp 0 diode
+.model diode d is=1e-14
+.include {ROOT / "benches" / "lib" / "regulated_op.sp"}
+.control
+echo "reached the bench"
+.endc
+.end
+""")
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout)
+    assert result.returncode == status
+    assert ("reached the bench" in result.stdout) == (status == 0)

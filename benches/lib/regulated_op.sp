@@ -6,12 +6,17 @@
 * operating point with VOUT at 0.55 V (psr) or VSEL short of VCL (vfb_coupling), and gmin stepping
 * then found regulation.
 .control
+
+* check the first try
+* A failed op leaves no VOUT, so the flag starts at 0 and a check that cannot run stays a miss.
 op
+let regulated = 0
 let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
 if regulated eq 0
   echo "operating point missed, retrying from gmin stepping"
   option noopiter
   op
+  let regulated = 0
   let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
 end
 if regulated eq 0

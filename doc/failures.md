@@ -577,10 +577,15 @@ simulations at the corner named, run with `signoff sim`.
   tenth of its lowest peak.
 - Not mended: `signoff sim signoff/mast_quiet.toml psr --corner typical,slow,fast --samples 8` still
   finds no regulated operating point in 4 of 24 runs (typical samples 1 and 8, slow sample 2, fast
-  sample 4), the same count as before, and the other 20 read 57.40 to 60.43 dB at 1 MHz. In each of
-  the three samples probed, Newton, gmin stepping and source stepping fail, and the transient
-  operating point that ngspice falls back to ends with the limiter's integrator engaged: VOUT
-  0.584 V and TSW 1.29 V (typical sample 1), 0.807 V and 1.17 V (typical sample 8), -0.379 V and
-  1.20 V (fast sample 4). In slow sample 2 the transient operating point itself failed. Gmin and
-  source stepping in 100 steps each, and source stepping alone, gave the same state or none on
-  typical sample 1 (runs not kept).
+  sample 4), the same count as before, and the other 20 read 57.40 to 60.43 dB at 1 MHz. In slow
+  sample 2 the op in regulated_op.sp failed outright and passed its check, because the failed op
+  left the check's flag undefined, and the ac run's own operating point failed too. The flag now
+  starts at 0, so such an op stops the run there. In the other three, Newton, gmin stepping and source stepping fail, and ngspice's transient operating
+  point, which runs for 10 us, ends with the limiter's integrator engaged: VOUT 0.584 V and TSW
+  1.29 V (typical sample 1), 0.807 V and 1.17 V (typical sample 8), -0.379 V and 1.20 V (fast
+  sample 4). Run by hand for 1 ms in 100 ns steps (`optran 1 1 1 100n 1m 0`), it regulated typical
+  samples 1 and 8 at 1.804 and 1.808 V, and slow sample 2 only with Gear integration, while fast
+  sample 4 stayed at VOUT -0.655 V with TSW at 3.07 V. As a third attempt in regulated_op.sp this
+  gave typical sample 1 a figure (58.88 dB at 1 MHz), but typical sample 8's ac run then failed its
+  own operating point, and fast sample 4 ran for over 15 minutes, so it was not kept. Whether fast
+  sample 4's state holds in a real start-up into a 20 mA load is not known.
