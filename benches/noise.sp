@@ -12,21 +12,9 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 
 * start near regulation
 .include $ROOT/benches/lib/near_regulation.sp
+.include $ROOT/benches/lib/regulated_op.sp
 
 .control
-op
-let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-if regulated eq 0
-  echo "noise: operating point missed, retrying from gmin stepping"
-  option noopiter
-  op
-  let regulated = abs(v(vout) / v(vtarget) - 1) lt 0.02
-end
-if regulated eq 0
-  echo "noise: output not regulated at the operating point"
-  quit 1
-end
-
 * Silence the reference's and the bias current's source resistances, because they stand for
 * the integrator's sources, whose own noise is not modelled either.
 alter @r.xboard.rref[noisy] = 0
