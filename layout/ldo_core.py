@@ -1,15 +1,10 @@
 # Regulating core layout
 
-import os
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+from kit import CUT, PAD, SIZES, Drawing, db
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+ROOT = Path(__file__).resolve().parent.parent
 
 CIRCUITS = ["ldo_core", "ota", "follower", "pass_array", "iloop_gi"]
 OUTPUT = ROOT / "build/gds/ldo_core.gds"
@@ -70,17 +65,6 @@ COAXED = ["VBP", "VBN"]
 GAP = 3.0
 TRACK = 0.4
 PITCH = 1.0
-PAD = 0.29
-SIZES = {"Metal1": 0.31, "Metal2": 0.4}
-CUT = 0.19
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-}
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rhigh": "rhigh", "rppd": "rppd",
           "cap_cmim": "cmim"}
 
@@ -165,45 +149,6 @@ def expand_row(devices):
             print(f"ldo_core.py: {name} is not in the row, placed at its end")
             items.append({"name": name, **device})
     return items
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("ldo_core")
-        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
-        self.cells = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, x, y, bottom, top):
-        for layer in STACK[STACK.index(bottom):STACK.index(top) + 1]:
-            self.square(layer, x, y, CUT if layer.startswith("Via") else SIZES.get(layer, PAD))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"PCell {name} {params} failed")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-    def shapes(self, cell, layer):
-        region = db.Region(cell.begin_shapes_rec(self.index[layer]))
-        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
-
-    def bbox(self, cell):
-        return cell.dbbox()
 
 
 def draw_mos(drawing, item, x0):
@@ -306,7 +251,7 @@ def draw_capacitor(drawing, item, x0):
 def main():
     devices = flatten(read_subcircuits())
     items = expand_row(devices)
-    drawing = Drawing()
+    drawing = Drawing("ldo_core")
 
     # place the row
     pins = []
@@ -361,9 +306,7 @@ def main():
         extents[net] = (left, right)
         drawing.box("Metal4", left, ty - width / 2, right, ty + width / 2)
         if net in PORTS:
-            drawing.box("Metal4.pin", left, ty - width / 2, left + 1.0, ty + width / 2)
-            drawing.top.shapes(drawing.index["Metal4.text"]).insert(
-                db.DText(net, db.DTrans(left + 0.5, ty)))
+            drawing.label(net, "Metal4", left, ty - width / 2, left + 1.0, ty + width / 2)
 
     # cover VBP, G and E with a Metal5 sheet tied to the VIN track and its guard,
     # so that their wiring couples to VIN rather than to VSS
