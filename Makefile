@@ -69,29 +69,35 @@ typical: all
 clean:
 	rm -rf build
 
-# drawn core: layout and its LVS schematic
+# drawn blocks: layouts and the core's LVS schematic
 .PHONY: layout
 
-layout: build/gds/ldo_core.gds build/schematic/ldo_core.sp
+layout: build/gds/ldo_core.gds build/schematic/ldo_core.sp build/gds/divider.gds
 
-build/gds/ldo_core.gds: layout/ldo_core.py circuits/ldo_core.sp circuits/ota.sp circuits/follower.sp \
-		circuits/pass_array.sp circuits/iloop_gi.sp
+build/gds/ldo_core.gds: layout/ldo_core.py layout/kit.py circuits/ldo_core.sp circuits/ota.sp \
+		circuits/follower.sp circuits/pass_array.sp circuits/iloop_gi.sp
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/ldo_core.py
+
+build/gds/divider.gds: layout/divider.py layout/kit.py circuits/divider_gen.py circuits/divider.sp
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/divider.py
 
 build/schematic/ldo_core.sp: layout/core_netlist.py circuits/ldo_core.sp circuits/ota.sp \
 		circuits/follower.sp circuits/pass_array.sp circuits/iloop_gi.sp
 	python3 layout/core_netlist.py
 
-# extracted core with its parallel fingers merged, which the whole-regulator benches simulate
+# extracted blocks, the core with its parallel fingers merged, which the whole-regulator benches simulate
 .PHONY: extracted
 
-extracted: build/extracted/ldo_core_merged.spice
+extracted: build/extracted/ldo_core_merged.spice build/extracted/divider.spice
 
 build/extracted/ldo_core.spice: build/gds/ldo_core.gds build/schematic/ldo_core.sp signoff/ldo_core.toml
 	signoff extract signoff/ldo_core.toml ldo_core
 
 build/extracted/ldo_core_merged.spice: layout/merge_fingers.py build/extracted/ldo_core.spice
 	python3 layout/merge_fingers.py
+
+build/extracted/divider.spice: build/gds/divider.gds circuits/divider.sp signoff/blocks.toml
+	signoff extract signoff/blocks.toml divider
 
 # block benches at the crossings of the specification's ranges, outside CI
 # The core's benches run at one condition, 20 mA in the 1.8 V range with 10 mOhm ESR.
