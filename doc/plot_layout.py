@@ -1,4 +1,4 @@
-# Layout picture of the drawn core
+# Layout picture of a drawn block
 
 import os
 import sys
@@ -10,7 +10,6 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH = 1600
-STRIPS = 4
 SPACE = 24
 
 
@@ -22,6 +21,7 @@ def render(view, box, height):
 def main():
     layout = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "build/gds/ldo_core.gds")
     output = ROOT / (sys.argv[2] if len(sys.argv) > 2 else "doc/ldo_core_layout.png")
+    strips = int(sys.argv[3]) if len(sys.argv) > 3 else 4
 
     # load the layout with the kit's colours
     view = lay.LayoutView()
@@ -34,14 +34,14 @@ def main():
     box = view.active_cellview().cell.dbbox()
 
     # cut the long row into strips and stack them
-    step = box.width() / STRIPS
+    step = box.width() / strips
     height = int(WIDTH * box.height() / step) + 1
-    picture = lay.PixelBuffer(WIDTH, (height + SPACE) * STRIPS)
+    picture = lay.PixelBuffer(WIDTH, (height + SPACE) * strips)
     picture.fill(0xffffffff)
-    for index in range(STRIPS):
+    for index in range(strips):
         left = box.left + index * step
         strip = render(view, db.DBox(left, box.bottom, left + step, box.top), height)
-        print(f"plot_layout.py: strip {index + 1} of {STRIPS}, x {left:.0f} to {left + step:.0f} um")
+        print(f"plot_layout.py: strip {index + 1} of {strips}, x {left:.0f} to {left + step:.0f} um")
         for y in range(height):
             for x in range(WIDTH):
                 picture.set_pixel(x, index * (height + SPACE) + y, strip.pixel(x, y))
