@@ -37,10 +37,12 @@ TRACK = 0.3
 WIRE = 0.3
 RANGE_SWITCH_X = 169.0
 
-# Metal4 lines over the rows
-VSS_Y = 28.62
+# Metal4 lines over the rows, each as wide as the rows allow (bottom, top)
+VSS_Y = 28.97
 CX_Y = 30.77
 VOUT_Y = 32.0
+LINES = {"VSS": (28.12, 29.82), "VOUT": (31.5, 33.5)}
+TIE_LINE = (12.95, 17.0)
 STRAP_XS = [12.0, 96.0, 150.0, 250.0, 300.0]
 
 # Capacitor units, common-centroid in one row: B is XCBOT, A XCTOP, C XCTOP12.
@@ -156,12 +158,17 @@ def draw_string(drawing):
         x = column_x(column)
         drawing.box("Metal1", x + 0.02, TAP_ROW + PADS["top"][0], x + 0.98, OUTER_ROW + PADS["bottom"][1])
 
-    # short every dummy through Metal2
+    # short every dummy through Metal2, and tie those off the ladders to the VOUT line
     for row, column in dummies:
         x = column_x(column) + 0.5
         pad_via(drawing, x, pad_y(row, "bottom"))
         pad_via(drawing, x, pad_y(row, "top"))
         drawing.box("Metal2", x - WIRE / 2, pad_y(row, "bottom"), x + WIRE / 2, pad_y(row, "top"))
+        if row == OUTER_ROW:
+            drawing.via(x, pad_y(row, "top"), "Metal2", "Metal4")
+            drawing.box("Metal3", x - 0.145, pad_y(row, "top") - 0.5, x + 0.145, pad_y(row, "top") + 0.145)
+        elif column == COLUMNS - 1:
+            drawing.box("Metal1", x - 0.48, TAP_ROW + PADS["top"][0], x + 0.48, OUTER_ROW + PADS["bottom"][1])
 
     taps = {node: place for node, place in taps.items() if node[0] in "AB" and node[1:].isdigit()}
     ends = {group["nodes"][0]: group for group in groups[:1]}
@@ -279,8 +286,8 @@ def draw_ties(drawing, drops, width):
     """Substrate ties under the switches, on their own VSS track."""
     tie = drawing.pcell("ptap1", {"w": f"{round(width - 2.0, 2)}u", "l": "0.6u"})
     drawing.place(tie, 1.0, TIE_Y - 0.3)
-    drawing.box("Metal3", 0.0, TIE_Y - TRACK / 2, width - 1.0, TIE_Y + TRACK / 2)
-    drawing.label("VSS", "Metal3", 0.0, TIE_Y - TRACK / 2, 1.0, TIE_Y + TRACK / 2)
+    drawing.box("Metal3", 0.0, TIE_LINE[0], width - 1.0, TIE_LINE[1])
+    drawing.label("VSS", "Metal3", 0.0, TIE_LINE[0], 1.0, TIE_LINE[1])
 
     # tie vias clear of every gate drop
     x = 2.0
@@ -368,9 +375,9 @@ def draw_plates(drawing):
 
 def draw_ends(drawing, ends, right):
     """Quiet VSS and VOUT lines on Metal4, with the string's two ends."""
-    for net, y in (("VSS", VSS_Y), ("VOUT", VOUT_Y)):
-        drawing.box("Metal4", 0.0, y - 0.5, right, y + 0.5)
-        drawing.label(net, "Metal4", 0.0, y - 0.5, 1.0, y + 0.5)
+    for net, (bottom, top) in LINES.items():
+        drawing.box("Metal4", 0.0, bottom, right, top)
+        drawing.label(net, "Metal4", 0.0, bottom, 1.0, top)
 
     for net, group in ends.items():
         side = group["entry"] if net == "VSS" else OPPOSITE[group["entry"]]
