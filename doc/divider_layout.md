@@ -98,3 +98,18 @@ the output at most, far below the 0.32% trim step.
 The only segment that other currents share is the join at the regulator's VSS pin. With VFB's
 coupling at -83.9 dB (fast, extracted core and divider), the budget leaves 0.62 Ohm there for
 88 uA per volt in phase with the present coupling, and 1.3 Ohm in quadrature.
+
+## Whole-regulator rows on the extraction
+
+signoff/mast_quiet.toml simulates the divider from build/extracted/divider.spice, beside the
+core's merged extraction, while the other blocks stay schematics. These runs were made one corner
+at a time with `signoff sim signoff/mast_quiet.toml BENCH --corner CORNER -j 1` (trim with `-j 2`).
+
+| Row | Corner | Limit | Result |
+|---|---|---|---|
+| vfb_coupling, 3.6 V in | fast | ≤ -80 dB | -83.92 dB |
+| vfb_coupling_3v0 | fast, 3.0 V in | ≤ -80 dB | -83.90 dB |
+| psr_1mhz_own_supply | slow, 2.7 V in | ≥ 40 dB | 58.76 dB |
+| psr_10khz_own_supply | slow, 2.7 V in | ≥ 55 dB | 65.99 dB |
+| trim_error, 30 samples in each range | typical | ±1.5% | -0.368% to +0.108% |
+| untrimmed_error, same samples | typical | | -2.56% to +2.69% |
