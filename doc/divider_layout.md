@@ -113,3 +113,9 @@ at a time with `signoff sim signoff/mast_quiet.toml BENCH --corner CORNER -j 1` 
 | psr_10khz_own_supply | slow, 2.7 V in | ≥ 55 dB | 65.99 dB |
 | trim_error, 30 samples in each range | typical | ±1.5% | -0.368% to +0.108% |
 | untrimmed_error, same samples | typical | | -2.56% to +2.69% |
+
+The extraction makes the whole-regulator transients slower. Run side by side with `-j 1` at
+typical, `system` took 6.5 min with the extracted divider against 3.7 min with its schematic, with
+the same results (-0.173% and -0.174% after trim), and four trim runs took 6.1 min against 3.0 min.
+Merging the divider's parallel devices with layout/merge_fingers.py left the trim runs as long
+(7.1 min against 6.9 min side by side), so the divider is simulated as Magic extracted it.
