@@ -133,7 +133,9 @@ datasheet: all
 		--out $(SHEET)/load_step > $(SHEET)/load_step.log || status=1; \
 	signoff sim datasheet/datasheet.toml dropout --corner slow -j $${JOBS:-2} --out $(SHEET)/dropout \
 		> $(SHEET)/dropout.log || status=1; \
-	cat $(SHEET)/noise.log $(SHEET)/load_step.log $(SHEET)/dropout.log; \
+	signoff sim datasheet/datasheet.toml limit_transient --corner typical,slow,fast -j $${JOBS:-2} \
+		--out $(SHEET)/limit_transient > $(SHEET)/limit_transient.log || status=1; \
+	cat $(SHEET)/noise.log $(SHEET)/load_step.log $(SHEET)/dropout.log $(SHEET)/limit_transient.log; \
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_SPEC) $(SHEET) doc/datasheet || status=1; \
 	exit $$status
 
