@@ -589,3 +589,42 @@ simulations at the corner named, run with `signoff sim`.
   gave typical sample 1 a figure (58.88 dB at 1 MHz), but typical sample 8's ac run then failed its
   own operating point, and fast sample 4 ran for over 15 minutes, so it was not kept. Whether fast
   sample 4's state holds in a real start-up into a 20 mA load is not known.
+
+## Current-limit spread with mismatch
+
+- Seen: `signoff sim signoff/mast_quiet.toml short --corner slow,fast --samples 8` on 0106825 gave
+  a steady short current of 56.8 to 73.9 mA at slow (sigma 6.3 mA, 61.2 mA without mismatch), five
+  of the eight samples above the 66 mA of short_steady, and 55.9 to 63.9 mA at fast (sigma 2.9 mA).
+- Cause: `python3 yield/limit_spread.py slow 40 GROUP` holds VOUT at 12 mV and LIM at 0.8 V, sweeps
+  the pass gate and finds the output current at which the limiter's net current into LIM changes
+  sign (schematic, mismatch switched on in one device group at a time). With every device it gave a
+  sigma of 9.4 mA. The summing mirrors XMS1 to XMS8 alone gave 8.6 mA, the PMOS tails 2.6 mA, the
+  bias and XMX1 2.0 mA, the sense finger 0.8 mA, the PMOS pair 0.6 mA, and R_S with XRX and the pass
+  array 0.1 mA each. The mirrors carry 0.25 uA in weak inversion, where 2.5 mV of threshold
+  mismatch is about 10% of their current at -40 C. A current error flows through XRP and shifts the
+  balance by the error times 0.26 V, which is close to the 0.30 V threshold itself, so the limit
+  moves by about as many percent as the mirror.
+- Fix: 800 kOhm (PMOS) and 400 kOhm (NMOS) source resistors in the summing mirrors, each bypassed
+  by 1.5 pF or 3 pF, the PMOS tails at 1.2 um by 12 um, XMX1 at 1.6 um by 4 um and XRX at 566 um to
+  bring the limit back to 60 mA. The same script then gave a sigma of 2.3 mA at slow (52.5 to
+  63.2 mA over 40 samples), 1.8 mA at fast and 2.1 mA at typical. The remaining spread is the
+  mirrors (1.6 mA), the bias generator's NMOS pair XMN0 and XMN1 (1.7 mA), which every other block
+  shares, and the sense finger (0.8 mA). On the way:
+  1. The mirrors at four times their area (4 um by 8 um) left a sigma of 5.6 mA, and with the
+     tails and XMX1 enlarged as well, 4.7 mA. Not drawn.
+  2. The source resistors without bypass capacitors, drawn and extracted, gave the limit loop
+     28.2 degrees in a short at fast (41.2 before), because the degenerated mirrors put their poles
+     near 1.5 MHz, though the gain margin at slow and 80 mA rose from 6.1 to 15.0 dB. NMOS resistors
+     of 220 um (0.15 V) pushed the PMOS pair's drains to within a few tens of millivolts of
+     saturation, and the NMOS mirrors alone then spread by 6.0 mA.
+  With the bypass capacitors, `signoff sim signoff/mast_quiet.toml limit_loop --corner
+  typical,slow,fast` on the extracted core gave 42.12 degrees at worst (fast, 0.2 Ohm short) and
+  7.83 dB (slow, 80 mA, 1.2 V range), against 41.2 degrees and 6.1 dB before, and the I loop at the
+  limit kept 93.7 degrees and 23.4 dB. `signoff sim signoff/mast_quiet.toml short --corner
+  slow,fast` gave 58.6 and 58.2 mA steady without mismatch, and 62.5 mA at most from 10 us on (fast).
+- Also seen: the drawn change made the core PSR bench's operating point fail at slow. Newton's
+  first try fell back to the default 10 us transient, which ended with the limiter engaged (LIM at
+  1.03 V, VOUT 1.53 V), and the retry from gmin stepping then stopped with "timestep too small".
+  The same happened with the source resistors shorted and the old tail sizes, so the earlier layout
+  had solved by chance. The shared retry is now a 300 us transient alone, which in a copy of the
+  slow run ended at 1.7968 V with LIM at 0.22 V.
