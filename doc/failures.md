@@ -622,9 +622,15 @@ simulations at the corner named, run with `signoff sim`.
   7.83 dB (slow, 80 mA, 1.2 V range), against 41.2 degrees and 6.1 dB before, and the I loop at the
   limit kept 93.7 degrees and 23.4 dB. `signoff sim signoff/mast_quiet.toml short --corner
   slow,fast` gave 58.6 and 58.2 mA steady without mismatch, and 62.5 mA at most from 10 us on (fast).
-- Also seen: the drawn change made the core PSR bench's operating point fail at slow. Newton's
-  first try fell back to the default 10 us transient, which ended with the limiter engaged (LIM at
-  1.03 V, VOUT 1.53 V), and the retry from gmin stepping then stopped with "timestep too small".
-  The same happened with the source resistors shorted and the old tail sizes, so the earlier layout
-  had solved by chance. The shared retry is now a 300 us transient alone, which in a copy of the
-  slow run ended at 1.7968 V with LIM at 0.22 V.
+- Also seen: on the drawn change, `signoff run signoff/ldo_core.toml` passed DRC, LVS, extraction
+  and the fault, but psr_1mhz_core gave no value at slow. Newton, gmin and source stepping failed,
+  and the default 10 us transient after them ended once with the limiter engaged (LIM 1.03 V,
+  VOUT 1.53 V), after which the retry from gmin stepping stopped with "timestep too small", and in
+  a second run stopped with "timestep too small" itself. The same happened in copies of the run with
+  the source resistors shorted and the old tail sizes, so the earlier layout had solved by chance.
+  Tried in copies of the slow run: a 300 us transient as the retry (not reached, since the first
+  operating point itself failed in the second run), and Newton followed directly by a 300 us
+  transient (timestep too small, and the same in `signoff sim signoff/mast_quiet.toml psr --corner
+  slow`). A 300 us transient alone, with node sets on the eight mirror sources (VIN - 0.1 V and
+  0.05 V), reached 1.7968 V with LIM at 0.22 V. None of this was kept, and the row stays failing
+  until the operating point is made robust.
