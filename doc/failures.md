@@ -604,24 +604,27 @@ simulations at the corner named, run with `signoff sim`.
   mismatch is about 10% of their current at -40 C. A current error flows through XRP and shifts the
   balance by the error times 0.26 V, which is close to the 0.30 V threshold itself, so the limit
   moves by about as many percent as the mirror.
-- Fix: 800 kOhm (PMOS) and 400 kOhm (NMOS) source resistors in the summing mirrors, each bypassed
-  by 1.5 pF or 3 pF, the PMOS tails at 1.2 um by 12 um, XMX1 at 1.6 um by 4 um and XRX at 566 um to
-  bring the limit back to 60 mA. The same script then gave a sigma of 2.3 mA at slow (52.5 to
-  63.2 mA over 40 samples), 1.8 mA at fast and 2.1 mA at typical. The remaining spread is the
-  mirrors (1.6 mA), the bias generator's NMOS pair XMN0 and XMN1 (1.7 mA), which every other block
-  shares, and the sense finger (0.8 mA). On the way:
-  1. The mirrors at four times their area (4 um by 8 um) left a sigma of 5.6 mA, and with the
-     tails and XMX1 enlarged as well, 4.7 mA. Not drawn.
-  2. The source resistors without bypass capacitors, drawn and extracted, gave the limit loop
-     28.2 degrees in a short at fast (41.2 before), because the degenerated mirrors put their poles
-     near 1.5 MHz, though the gain margin at slow and 80 mA rose from 6.1 to 15.0 dB. NMOS resistors
-     of 220 um (0.15 V) pushed the PMOS pair's drains to within a few tens of millivolts of
-     saturation, and the NMOS mirrors alone then spread by 6.0 mA.
-  With the bypass capacitors, `signoff sim signoff/mast_quiet.toml limit_loop --corner
-  typical,slow,fast` on the extracted core gave 42.12 degrees at worst (fast, 0.2 Ohm short) and
-  7.83 dB (slow, 80 mA, 1.2 V range), against 41.2 degrees and 6.1 dB before, and the I loop at the
-  limit kept 93.7 degrees and 23.4 dB. `signoff sim signoff/mast_quiet.toml short --corner
-  slow,fast` gave 58.6 and 58.2 mA steady without mismatch, and 62.5 mA at most from 10 us on (fast).
+- Attempts, none kept (the core keeps its earlier sizes, and short_steady_mismatch is on
+  signoff/pending):
+  1. The mirrors at four times their area (4 um by 8 um) left a sigma of 5.6 mA in the same script,
+     and with the tails and XMX1 enlarged as well, 4.7 mA. Not drawn.
+  2. 800 kOhm (PMOS) and 400 kOhm (NMOS) source resistors in the summing mirrors, drawn and
+     extracted, gave the limit loop 28.2 degrees in a short at fast (41.2 before), because the
+     degenerated mirrors put their poles near 1.5 MHz, though the gain margin at slow and 80 mA rose
+     from 6.1 to 15.0 dB. NMOS resistors of 220 um (0.15 V) pushed the PMOS pair's drains to within
+     a few tens of millivolts of saturation, and the NMOS mirrors alone then spread by 6.0 mA.
+  3. The same resistors bypassed by 1.5 pF or 3 pF, the PMOS tails at 1.2 um by 12 um, XMX1 at
+     1.6 um by 4 um and XRX at 566 um to bring the limit back to 60 mA (core 2613 um by 168 um). The
+     script gave a sigma of 2.3 mA at slow (52.5 to 63.2 mA over 40 samples), 1.8 mA at fast and
+     2.1 mA at typical; what remains is the mirrors (1.6 mA), the bias generator's NMOS pair XMN0 and
+     XMN1 (1.7 mA), which every other block shares, and the sense finger (0.8 mA).
+     `signoff sim signoff/mast_quiet.toml short --corner slow --samples 8` on the extracted core gave
+     55.7 to 61.8 mA (sigma 1.87 mA), every sample within both short rows; without mismatch 58.6 and
+     58.2 mA steady (slow, fast) and 62.5 mA at most from 10 us on (fast).
+     `signoff sim signoff/mast_quiet.toml limit_loop --corner typical,slow,fast` gave 42.12 degrees
+     (fast, 0.2 Ohm short) and 7.83 dB (slow, 80 mA, 1.2 V range), against 41.2 degrees and 6.1 dB
+     before, and the I loop at the limit kept 93.7 degrees and 23.4 dB. It was not kept because the
+     locked row psr_1mhz_core then had no value at slow, as below.
 - Also seen: on the drawn change, `signoff run signoff/ldo_core.toml` passed DRC, LVS, extraction
   and the fault, but psr_1mhz_core gave no value at slow. Newton, gmin and source stepping failed,
   and the default 10 us transient after them ended once with the limiter engaged (LIM 1.03 V,
@@ -632,5 +635,6 @@ simulations at the corner named, run with `signoff sim`.
   operating point itself failed in the second run), and Newton followed directly by a 300 us
   transient (timestep too small, and the same in `signoff sim signoff/mast_quiet.toml psr --corner
   slow`). A 300 us transient alone, with node sets on the eight mirror sources (VIN - 0.1 V and
-  0.05 V), reached 1.7968 V with LIM at 0.22 V. None of this was kept, and the row stays failing
-  until the operating point is made robust.
+  0.05 V), reached 1.7968 V with LIM at 0.22 V. None of this was kept. The next attempt needs a
+  core operating point that solves at slow with the degenerated mirrors before the change is drawn
+  again.
