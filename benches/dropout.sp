@@ -13,6 +13,11 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 * Newton's first full step at 3.0 V failed at slow and -40 C, so the operating point starts
 * from gmin stepping.
 .nodeset v(vout)={vrange} v(xboard.xdut.e)={3.0-1.6} v(xboard.xdut.xcore.g)={3.0-0.85}
+.nodeset v(xboard.xdut.vfb)=0.6 v(xboard.xdut.vcl)=2.73
+
+* Hold the limiter's integrator at rest, because with the extracted divider gmin stepping at slow
+* and -40 C ended with the output out of regulation.
+.nodeset v(xboard.xdut.xcore.tsw)=0
 .option noopiter
 
 .control

@@ -19,12 +19,13 @@ Xboard vsup vout 0 vlogic vref ibias vtarget sel t0 t1 t2 t3 t4 clk cmp_out boar
 .control
 save v(vout) v(vtarget)
 
-* start the transient from gmin stepping where the first operating point misses regulation
-* The step comes at 100 us, so that an output started by the transient fallback has settled first.
+* Start from gmin stepping, because with the extracted divider Newton's first step at typical and
+* 200 mOhm failed, and its transient fallback then stopped with an error that voids the run.
+* The step comes at 100 us, so that an output started off its level has settled first.
+option noopiter
 op
 if abs(v(vout) / v(vtarget) - 1) gt 0.02
-  echo "load_step: operating point missed, the transient starts from gmin stepping"
-  option noopiter
+  echo "load_step: operating point missed regulation before the transient"
 end
 tran 5n 160u 0 20n
 meas tran vpre avg v(vout) from=95u to=100u
