@@ -284,3 +284,137 @@ findings (R1 to R4). Every figure in this table is from the schematic, run with
      - The self-biased mirror of case 3 puts a resistor drop, not a fixed offset, between the gates,
        so the top of E is VIN minus two saturation voltages at every corner.
      - leakage_regulation at fast, 125 C, both ranges.
+
+Review of the extracted-core build
+----------------------------------
+
+The build with the drawn core was read file by file and run again, and seven cases were found. The
+floor of the drawn regulator was reviewed separately, and its findings D2 and D4, which concern the
+divider and CI, are answered here with the divider drawn. Each case names the run that shows its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The system bench's script printed "settling margins not measured" and exited 0 when the SAR's
+       settling margin before each decision could not be computed, and no row read the margin.
+     - risks trim_error at slow, unseen
+     - The script exits 1 when the margins cannot be computed, and the project's row
+       sar_settling_margin holds the smallest margin to at least 1 us, over ten time constants of
+       the comparator's 20 kOhm, 4 pF input filter. In the clean-clone
+       CI run on f79e0d2 the smallest margins were 3.29, 2.12 and 4.15 us at typical, slow and fast.
+     - sar_settling_margin (``system``, every corner), and tests/test_system_post.py, whose run
+       with two decisions before DONE fails.
+   * - 2
+     - The flow bench wrote into the project's build/flow, outside its run folder.
+     - benches sharing results
+     - flow/run_flow.py copies the flow's configuration into $SIGNOFF_DIR/flow and runs there.
+       ``signoff sim signoff/mast_quiet.toml flow --out build/try_flow -j 1`` wrote only under
+       build/try_flow and read 0.449 and 0.186 ns of slack with no routing violation. The synthesis
+       that ``make rtl`` runs into build/flow_synth stays, because it builds the gate-level netlist
+       that the system bench co-simulates, so it is a build product read by no other bench.
+     - flow_slack_slow, flow_slack_fast, flow_route_violations and flow_derate (``flow``).
+   * - 3
+     - Gate stress at 3.6 V in: with VOUT at VSS an off pass device has the whole gate level from gate
+       to drain, so no hold state of a single-device pass array keeps it under 3.3 V.
+     - lifetime of the part, out of reach
+     - No fix in the circuit, because a stacked pass device would add a device drop to the dropout
+       row (260 mV against 300 mV at slow, -40 C). The analysis and four attempts are the rows'
+       out_of_reach reason, and the datasheet's absolute ratings list the off-state stress of the
+       pass array and the bias mirrors.
+     - gate_stress and hold_gate_stress (``stress``), printed as unmet with 3.600 V.
+   * - 4
+     - ``make typical`` stopped at its plot with "expected 16 columns, got 18", because
+       doc/plot_system.py read eight traces where the deck writes nine, and the committed plot
+       showed an earlier design on the schematic core.
+     - blocks the README's main command
+     - The plot script takes the trace names from the deck's own wrdata line. ``make typical``
+       on commit 066ddea ran the system bench on the extracted core and divider and redrew
+       doc/system_typical.png in 504 s.
+     - tests/test_plot_system.py, with a trace file carrying an extra column.
+   * - 5
+     - The datasheet gave neither the short's first microseconds nor a moderate overload.
+     - an integrator cannot size the supply
+     - A datasheet bench, benches/limit_transient.sp, steps the load onto a 0.2 Ohm short from 10 mA
+       or adds 22 Ohm to a 20 mA load, and prints the peak input current, the time above 100 mA,
+       the charge of the first 10 us and the time until the current stays within 5% of its final
+       level. ``signoff sim datasheet/datasheet.toml limit_transient --corner typical,slow,fast`` on
+       the circuits of 51e57ea gave 664, 334 and 1,277 mA peaks, 2.96, 6.83 and 1.04 us above
+       100 mA and 1.48, 2.13 and 1.21 uC, and for 22 Ohm a 104.6 to 109.2 mA peak settling to
+       59.4 to 61.9 mA within 25 to 70 us. The figures are in the datasheet's section "Current
+       limit".
+     - ``limit_transient`` in datasheet/datasheet.toml (``make datasheet``), outside CI.
+   * - 6
+     - phase_margin_vloop at fast, 20 mA, 1.2 V range and 10 mOhm read 180.00 degrees and passed,
+       from a V loop whose peak gain was 5.6e-5. The bench checked regulation at its own op, but
+       the ac run solved its operating point again and landed with VOUT at -0.65 V. The same
+       re-solved points voided 2 of the 12 runs at 55 mA.
+     - a locked row met without holding
+     - Every ac run of loop, sink_loop, psr, core_psr and vfb_coupling keeps its operating point
+       (``option keepopinfo``) and checks that state, not a separate op, through
+       benches/lib/checked_ac.sp, with one retry from source stepping before the run fails. The
+       loop breaks switch by their ac values only, so every ac run solves the same DC circuit.
+       loop_post.py fails a loop that should have gain and never reaches unity, with its peak gain
+       printed. The fast case now reads 66.8 degrees with a peak gain of 8,448, and all 12 runs at
+       55 mA have values (V loop 62.0 degrees and 20.5 dB at worst), from
+       ``signoff sim signoff/mast_quiet.toml loop`` at each corner. Not mended:
+       ``psr --corner typical,slow,fast --samples 8`` still finds no regulated operating point in 4
+       of 24 draws (57.4 to 60.4 dB in the other 20), where every DC method fails and ngspice's
+       transient fallback stops with the limiter's integrator engaged. No row has samples on psr,
+       so no row is voided, and the failure notes keep the three draws and the attempt at a longer
+       fallback.
+     - phase_margin_vloop and every loop row, tests/test_loop_post.py (a dead loop fails) and
+       tests/test_checked_ac.py (a missed, unkept or failed operating point stops the run).
+   * - 7
+     - The steady short current spread with mismatch: 56.8 to 73.9 mA at slow over eight draws
+       (61.2 mA without mismatch), five draws above the 66 mA of short_steady, so the rows held only
+       at the nominal draw.
+     - breaks short_steady under mismatch
+     - yield/limit_spread.py switches the kit's mismatch on one device group at a time and finds the
+       limit from a DC sweep: 8.6 of the 9.4 mA sigma at slow comes from the limiter's summing
+       mirrors, which carry 0.25 uA in weak inversion. Three sizings are recorded in the failure
+       notes. The third (degenerated and bypassed mirrors, larger tails and threshold device) held
+       every sample between 55.7 and 61.8 mA at slow, but the locked row psr_1mhz_core then found no
+       operating point at slow, so it was not kept. The project's row short_steady_mismatch holds
+       eight fixed-seed samples at slow to 66 mA and is on signoff/pending, and the datasheet gives
+       the spread.
+     - short_steady_mismatch (``short``, eight fixed-seed samples at slow), listed on
+       signoff/pending, beside short_steady and short_peak_after_10us at every corner.
+   * - D2
+     - At 2.7 V in, VCL follows VIN and vclamp's 15 pF plate returns about 88 uA per volt of ripple at
+       1 MHz. VFB sits at two thirds of the divider's VSS through XCBOT, so a shared VSS of 0.6 to
+       1.3 Ohm would use the whole -80 dB budget, and a capacitance-only extraction shows no drop.
+     - breaks the VIN-to-VFB budget
+     - The string's bottom, XCBOT's lower plates and VFB's guards return on their own 1.7 um Metal4
+       line, apart from the substrate ties, joined to them only at the regulator's VSS pin (LVS
+       takes the two pieces as one net through ``joined``). Worked by hand from the drawn widths and
+       the kit's 88 mOhm/sq (at most 103 mOhm/sq, +3500 ppm/K), the line has 7.3 Ohm from the pin to
+       the string's bottom (11.5 Ohm worst at 125 C) and 18.2 Ohm end to end. vclamp's 88 uA per
+       volt through the first segment would give 88 uA × 7.3 Ohm × 2/3 = 425 uV per volt on VFB
+       (-67 dB), which is why the line carries no other block's current. Its own current, the
+       string's 3.0 uA and about 24 nA per volt through XCBOT, moves VFB by less than -125 dB. The
+       shared join at the pin may have at most 0.62 Ohm in phase with today's coupling, or 1.3 Ohm
+       in quadrature, which the top's layout must hold.
+     - The hand calculation in doc/divider_layout.md, section "Resistance of the VSS and VOUT
+       lines", and vfb_coupling and vfb_coupling_3v0 on the extracted divider and core: -83.92 and
+       -83.90 dB at fast (``signoff sim signoff/mast_quiet.toml vfb_coupling --corner fast``), and -83.92 dB in
+       the clean-clone CI run on f79e0d2.
+   * - D4
+     - Each drawn block in a configuration of its own would add DRC, LVS and extraction in series to
+       CI, taking it past 30 minutes once every block is drawn.
+     - misses the 30-minute CI aim
+     - The drawn leaves share signoff/blocks.toml, whose whole run (DRC, LVS, extraction, the ratio
+       bench at three corners, the kit-rule counts and the floating-plate fault) took 17.6 s on two
+       cores with the divider. .ci/run runs signoff/mast_quiet.toml on 7 cores and the block
+       configurations one after another on the eighth beside it, each timed in the log. In the clean-clone CI run
+       on f79e0d2 the block configurations took 29 s and 347 s and signoff/mast_quiet.toml 2941 s,
+       2991 s in all, over the 30-minute aim: the divider's extraction doubles the time of every
+       whole-regulator transient (1432 s in all on 0106825 with the divider's schematic). This stays
+       open.
+     - CI time and each configuration's time in the README.

@@ -120,7 +120,9 @@ and CI benches are those of 0c6ce93. "CI on d6be6c8" is the same on commit d6be6
 are those of 8ed4938; it names the rows whose benches changed in between (trim, quiescent current,
 the loop just below the limit, the whole circuit with the synthesised SAR, and the logic rows). Its
 other figures equal those of CI on 8ed4938. "Datasheet run" is the `signoff sim` commands of `make
-datasheet` on the same circuits (see Curves). Worst is the worst value over the
+datasheet` on the same circuits (see Curves). "CI on f79e0d2" is the clean-clone CI run on commit
+f79e0d2, in which the feedback divider is simulated from its extraction as well as the core; its
+rows say "extracted core and divider". Worst is the worst value over the
 corners and conditions of the row, and where names them.
 
 ### Supply rejection
@@ -131,10 +133,10 @@ corners and conditions of the row, and where names them.
 | PSR at 10 kHz, same conditions | ≥ 55 dB | 61.0 dB | fast | extracted | CI on 8ed4938 | met |
 | PSR at 1 MHz, stretch goal, typical only | ≥ 50 dB | 59.2 dB | typical | extracted | CI on 8ed4938 | met |
 | PSR at 1 MHz, core configuration (ldo_core.toml) | ≥ 40 dB | 58.6 dB | slow | extracted | CI on 8ed4938 | met |
-| PSR at 1 MHz at each corner's own input | ≥ 40 dB | 58.8 dB | slow, 2.7 V | extracted | CI on 8ed4938 | met |
-| PSR at 10 kHz at each corner's own input | ≥ 55 dB | 63.4 dB | typical | extracted | CI on 8ed4938 | met |
-| VFB against VIN at 1 MHz with VOUT held, own input | ≤ -80 dB | -83.8 dB | fast | extracted | CI on 8ed4938 | met |
-| VFB against VIN at 1 MHz with VOUT held, 3.0 V in | ≤ -80 dB | -83.8 dB | fast | extracted | CI on 8ed4938 | met |
+| PSR at 1 MHz at each corner's own input | ≥ 40 dB | 58.8 dB | slow, 2.7 V | extracted core and divider | CI on f79e0d2 | met |
+| PSR at 10 kHz at each corner's own input | ≥ 55 dB | 63.3 dB | typical | extracted core and divider | CI on f79e0d2 | met |
+| VFB against VIN at 1 MHz with VOUT held, own input | ≤ -80 dB | -83.9 dB | fast | extracted core and divider | CI on f79e0d2 | met |
+| VFB against VIN at 1 MHz with VOUT held, 3.0 V in | ≤ -80 dB | -83.9 dB | fast | extracted core and divider | CI on f79e0d2 | met |
 | model PSR at 1 MHz against the extracted core, typical, slow and fast (printed) | | -1.06, -1.14, -0.55 dB | | model | `make psr-curves` on the circuits of 8ed4938 | printed |
 | model against transistors, PSR at 1 MHz, typical | ±3 dB | -1.06 dB (58.15 against 59.20 dB) | typical | model | `signoff sim signoff/mast_quiet.toml model --corner typical` on f6a2bbf | met |
 
@@ -156,7 +158,7 @@ corners and conditions of the row, and where names them.
 | I loop at the limit's operating point, gain margin | ≥ 10 dB | 24.8 dB | fast, 80 mA, 1.2 V, 200 mOhm | extracted | CI on 8ed4938 | met |
 | I-loop phase margin at 55 mA, just below the limit | ≥ 45 deg | 44.1 deg | fast, 1.8 V, 200 mOhm | extracted | CI on d6be6c8 | unmet, open |
 | I-loop gain margin at 55 mA | ≥ 10 dB | 5.9 dB | slow, 1.8 V | extracted | CI on d6be6c8 | unmet, open |
-| V-loop phase and gain margin at 55 mA | ≥ 45 deg, ≥ 10 dB | 68.6 deg, 20.5 dB in 10 of 12 runs | | extracted | CI on d6be6c8 | open: 2 runs found no operating point |
+| V-loop phase and gain margin at 55 mA | ≥ 45 deg, ≥ 10 dB | 61.5 deg, 20.6 dB | fast 1.8 V; slow 1.2 V | extracted core and divider | CI on f79e0d2 | met |
 | leakage sink loop at 125 C, no load, phase and gain margin | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.6 dB | slow, 1.2 V | extracted | CI on 8ed4938 | met |
 | whole no-load loop at 125 C, phase and gain margin | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.5 dB | slow, 1.2 V | extracted | CI on 8ed4938 | met |
 | VCL after a 20 nA load step, second and third lobe ratios | ≤ 23.3% | 15.0%, 15.1% | slow, 3.6 V, -40 C | schematic | CI on 8ed4938 | met |
@@ -170,8 +172,8 @@ corners and conditions of the row, and where names them.
 | dropout at 5, 10 and 20 mA, slow, -40 C (printed) | | 129, 186, 260 mV | | extracted | datasheet run | printed |
 | dropout at 1, 5, 10 and 20 mA, slow, 125 C (printed) | | 7, 32, 62, 122 mV | | extracted | datasheet run | printed |
 | dropout at 1 mA, slow, -40 C (printed) | | no figure | | extracted | datasheet run | open |
-| output error after trim, 10 mA, 3.0 V in, 27 C, 30 samples a range | ±1.5% | -0.380% | typical, 1.8 V | extracted | CI on d6be6c8 | met |
-| output error before trim, same samples (printed) | | -3.35 to +3.47% | typical | extracted | CI on 8ed4938 | printed |
+| output error after trim, 10 mA, 3.0 V in, 27 C, 30 samples a range | ±1.5% | -0.368% | typical, 1.2 V | extracted core and divider | CI on f79e0d2 | met |
+| output error before trim, same samples (printed) | | -2.56 to +2.69% | typical | extracted core and divider | CI on f79e0d2 | printed |
 | trim yield within ±1.5% over 10,000 draws of reference, divider and comparator offset, each range (printed) | | 100.00% | both ranges | model | `make yield` (doc/yield.md) | printed |
 | output error with no load at 125 C, code 16 | ±1.5% | +1.00% | fast, 1.2 V | extracted | CI on 8ed4938 | met |
 | output error 340 us after release from a second DC solution, 20 mA | ±1.5% | -0.57% | fast | extracted | CI on 8ed4938 | met |
@@ -180,8 +182,38 @@ corners and conditions of the row, and where names them.
 | largest input current from 10 us after the same short | ≤ 66 mA | 61.4 mA | slow | extracted | CI on 8ed4938 | met |
 | quiescent current, no load, comparator stopped, typical | ≤ 120 uA | 99.6 uA | typical | extracted | CI on d6be6c8 | met |
 
-The 60 errors after trim lie from -0.380% to +0.051%, and the 60 before trim from -3.33% to
-+3.45%.
+The 60 errors after trim lie from -0.368% to +0.108%, and the 60 before trim from -2.56% to
++2.69% (CI on f79e0d2, extracted core and divider).
+
+### Current limit
+
+The limiter holds the input current near 60 mA. A hard short draws a short peak first, through the
+pass array while its gate is pulled up, and an integrator sizing the supply needs both the peak and
+the charge. The figures below come from `signoff sim datasheet/datasheet.toml limit_transient
+--corner typical,slow,fast` on the circuits of commit 51e57ea (extracted core, the divider and the
+other blocks from their schematics), in the 1.8 V range with 10 mOhm ESR. The load is stepped as a conductance
+ramped over 10 ns, because an ideal switch draws a spike of several amperes lasting picoseconds
+through the pass device's capacitance.
+
+| After a 0.2 Ohm short from 10 mA | Typical | Slow | Fast |
+|---|---|---|---|
+| peak input current | 664 mA | 334 mA | 1,277 mA |
+| time above 100 mA | 2.96 us | 6.83 us | 1.04 us |
+| input charge over the first 10 us | 1.48 uC | 2.13 uC | 1.21 uC |
+
+| After 22 Ohm is switched onto a 20 mA load | Typical | Slow | Fast |
+|---|---|---|---|
+| peak input current | 107.7 mA | 104.6 mA | 109.2 mA |
+| time above 100 mA | 4.3 us | 29.9 us | 2.5 us |
+| time until the input current stays within 5% of its final level | 30.1 us | 69.8 us | 25.1 us |
+| final input current, held by the limit | 60.6 mA | 61.9 mA | 59.4 mA |
+
+The limit spreads with mismatch, mostly through the limiter's summing mirrors, which run in weak
+inversion. Eight fixed-seed samples of the short at slow gave 56.8 to 73.9 mA steady (sigma 6.3 mA,
+61.2 mA without mismatch), and at fast 55.9 to 63.9 mA (sigma 2.9 mA), from
+`signoff sim signoff/mast_quiet.toml short --corner slow,fast --samples 8` on 0106825. Five of the
+eight slow samples exceed the 66 mA of the short rows, so the row short_steady_mismatch is open.
+Size the supply and the board's fuse for up to 74 mA steady at slow.
 
 ### Whole circuit
 
@@ -191,7 +223,7 @@ The 60 errors after trim lie from -0.380% to +0.051%, and the 60 before trim fro
 | the same at every corner | ±1.5% | -0.34% | slow | extracted | CI on d6be6c8 | met |
 | settling to 1% after the 1.2 to 1.8 V step (printed) | | 10.6 to 15.6 us | | extracted | CI on d6be6c8 | printed |
 | the SAR asserts DONE in the system run | 1 | 1 | every corner | extracted | CI on d6be6c8 | met |
-| smallest time that VOUT has been settled to half a trim step before a comparator decision (printed) | | 2.11 us | slow | extracted | CI on d6be6c8 | printed |
+| smallest time that VOUT has been settled to half a trim step before a comparator decision | ≥ 1 us | 2.12 us | slow | extracted core and divider | CI on f79e0d2 | met |
 | peak VOUT at power-up in the 1.2 V range, either supply first | ≤ 1.32 V | 1.231 V | slow, VIN first | extracted | CI on 8ed4938 | met |
 | VCL at 95% after a 1 us or 1 ms input ramp | ≤ 5 us | 3.0 us | slow, 1 us | schematic | CI on 8ed4938 | met |
 | supply monitor rail at 95% after the same ramps | ≤ 50 us | 17.2 us | slow, 1 us | schematic | CI on 8ed4938 | met |
@@ -249,11 +281,21 @@ output reaching the level shifters through the kit's sg13g2_inv_1.
 | LVS of ldo_core | match | 94 devices and 17 ports match | layout | CI on 8ed4938 | met |
 | LU.b, N+ farther than 20 um from a substrate tie, and the five wide-metal spacings | 0 | 0 each | layout | CI on 8ed4938 | met |
 | junction areas that the kit computes for a 4 um hv PMOS | ±1% | 0% | schematic | CI on 8ed4938 | met |
+| DRC of the divider | no violation | no violation | layout | CI on f79e0d2 | met |
+| LVS of the divider | match | 583 devices and 15 ports match | layout | CI on f79e0d2 | met |
+| the divider's LU.b and wide-metal spacing counts | 0 | 0 each | layout | CI on f79e0d2 | met |
+| divider tap error at codes 0, 16 and 31, both ranges | ≤ 0.1% | 0.022% | slow | extracted divider | CI on f79e0d2 | met |
 
 The core is 2207 um by 146 um (0.322 mm²), from `make layout`. The picture is generated by
 `$PYTHON_EXE doc/plot_layout.py` from build/gds/ldo_core.gds.
 
 ![Layout of ldo_core](ldo_core_layout.png)
+
+The divider is 351.4 um by 42.0 um (14,771 um² against its 16,000 um²), drawn by layout/divider.py
+with its devices under its eight common-centroid cmim units. Its floor, ports, extracted VFB
+capacitance and the hand calculation of its VSS and VOUT lines are in doc/divider_layout.md.
+
+![Layout of the divider](divider_layout.png)
 
 ## Noise in the models
 

@@ -638,3 +638,41 @@ simulations at the corner named, run with `signoff sim`.
   0.05 V), reached 1.7968 V with LIM at 0.22 V. None of this was kept. The next attempt needs a
   core operating point that solves at slow with the degenerated mirrors before the change is drawn
   again.
+
+## Operating points with the extracted divider
+
+- Seen: in the clean-clone CI run on f79e0d2, the first with the divider simulated from its
+  extraction, load_step at typical and 200 mOhm gave no value, because Newton's first step failed
+  and ngspice's transient fallback then stopped with "timestep too small", an error that voids the
+  run even though the gmin-stepping start that followed regulated. dropout at slow and -40 C ended
+  its gmin stepping with the output out of regulation.
+- Cause: the extraction leaves the DC circuit as it was but renames and reorders its nodes, and the
+  whole regulator has more than one DC solution, so both starts had converged on the schematic by
+  the path that Newton happened to take.
+- Fix: load_step starts from gmin stepping at once, and dropout's start holds VFB, VCL and the
+  limiter's integrator at rest as near_regulation.sp does. `signoff sim signoff/mast_quiet.toml
+  load_step --corner typical,slow,fast` on 066ddea gave all six values (40.6 mV worst, fast), and
+  `signoff sim signoff/mast_quiet.toml dropout --corner slow` gave 260 mV at -40 C.
+
+## Gate-stress attempts given as text
+
+- Seen: in the same CI run, signoff's spec check stopped with "File name too long" at gate_stress.
+- Cause: out_of_reach lists the files that record the attempts, and the rows gave the attempts'
+  texts instead. The change had not been through a whole `signoff run` before it landed.
+- Fix: the four attempts are files under doc/attempts/, which both rows list, and the analysis is
+  each row's reason.
+
+## CI time with the extracted divider
+
+- Seen: the clean-clone CI run on f79e0d2 took 2991 s, against 1432 s on 0106825, over the
+  30-minute aim. Runs of system, trim, stress, powerup and short took about twice as long.
+- Cause: the divider's extraction adds 6,098 capacitors and 496 floating resistor-body nodes to the
+  schematic's 583 devices. A transient of the divider alone, 10 us at a 5 ns step, took 14.1 s
+  extracted against 8.6 s from the schematic; ngspice's matrix load grew from 5.5 s to 8.3 s and
+  its factor time doubled. Merging parallel capacitors (to 5,193) left the time as it was, and
+  layout/merge_fingers.py gave nothing, since the divider has no parallel devices of note. Tying
+  the floating body nodes away, only to time it, brought the run to 10.9 s, but that changes the
+  extracted circuit and was not used.
+- Not mended: CI stays over its aim. A faster path would be a divider with fewer, longer string
+  units, which changes its layout and tap ratios, or an extraction of the resistor bodies that
+  keeps their capacitance on the resistor's own terminals.
