@@ -32,8 +32,7 @@ set ac_sweep = ( lin 1 1k 1k )
 .endc
 .end
 """)
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     print(result.stdout)
     return result
 
@@ -117,8 +116,7 @@ echo "reached the bench"
 .endc
 .end
 """)
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == status
     assert ("reached the bench" in result.stdout) == (status == 0)

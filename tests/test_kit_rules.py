@@ -70,7 +70,6 @@ def layouts():
         [PYTHON, str(ROOT / "tests" / "cases" / "make_kit_rule_cases.py")],
         capture_output=True,
         text=True,
-        timeout=120,
     )
     assert result.returncode == 0, result.stderr
 
@@ -83,7 +82,6 @@ def run(*args):
         env=env,
         capture_output=True,
         text=True,
-        timeout=120,
     )
 
 

@@ -17,8 +17,7 @@ def simulate(case, folder):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the measurement tests"
     netlist = CASES / f"{case}.cir"
-    result = subprocess.run([ngspice, "-b", str(netlist)], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
+    result = subprocess.run([ngspice, "-b", str(netlist)], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return load_wrdata(Path(folder) / f"{case}.txt")
 

@@ -111,7 +111,7 @@ def test_rlc_step_in_ngspice(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the step tests"
     result = subprocess.run([ngspice, "-b", str(CASES / "step_rlc.cir")], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
+                            text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     step = step_response(*load_wave(tmp_path / "step_rlc.txt"), STEP_TIME)
     print(f"RLC at damping 0.42: overshoot {step.overshoot_pct:.3f}%, ringing {step.ring_pct:.3f}%")

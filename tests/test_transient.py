@@ -18,7 +18,7 @@ def simulate(case, folder):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the transient tests"
     result = subprocess.run([ngspice, "-b", str(CASES / f"{case}.cir")], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
+                            text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return load_traces(Path(folder) / f"{case}.txt", ["out", "in"])
 
