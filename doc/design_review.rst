@@ -415,6 +415,6 @@ divider and CI, are answered here with the divider drawn. Each case names the ru
        configurations one after another on the eighth beside it, each timed in the log. In the clean-clone CI run
        on f79e0d2 the block configurations took 29 s and 347 s and signoff/mast_quiet.toml 2941 s,
        2991 s in all, over the 30-minute aim: the divider's extraction doubles the time of every
-       whole-regulator transient (1432 s in all on 0106825 with the divider's schematic). This stays
-       open.
+       whole-regulator transient (1432 s in all on 0106825 with the divider's schematic). The run on
+       3768f30 took 3067 s, exit 0. This stays open, listed as ci_time on signoff/pending.
      - CI time and each configuration's time in the README.

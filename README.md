@@ -100,7 +100,7 @@ simulated from its schematic, are from CI on 633eb3a and 0106825.
 | dropout at 20 mA | ≤ 300 mV | 260 mV | slow, -40 C | extracted (`signoff sim ... dropout --corner slow` on 066ddea) | 260 mV | met |
 | short of 0.2 Ohm from 10 mA, from 10 us on (own row) | ≤ 66 mA | 61.4 mA | slow | extracted | 61.4 mA | met |
 | short, steady input current (own row) | ≤ 66 mA | 61.2 mA | slow | extracted | 61.2 mA | met |
-| short, steady, eight mismatch samples at slow (own row) | ≤ 66 mA | 73.9 mA | slow | extracted core, schematic divider (`signoff sim ... short --corner slow --samples 8` on 0106825) | | unmet, pending |
+| short, steady, eight mismatch samples at slow (own row) | ≤ 66 mA | 74.3 mA (46.8 to 74.3 mA) | slow, sample 6 | extracted (CI on 3768f30) | 56.8 to 73.9 mA | unmet, pending |
 | current-limit loop, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 41.2 deg, 6.1 dB | fast short; slow 80 mA | extracted | 41.2 deg, 6.1 dB | unmet, pending |
 | I loop at the limit, phase and gain margin (own rows) | ≥ 45 deg, ≥ 10 dB | 85.1 deg, 24.8 dB | fast, 1.2 V | extracted | 85.6 deg, 24.8 dB | met |
 | leakage sink loop and the whole no-load loop, phase and gain (own rows) | ≥ 45 deg, ≥ 10 dB | 88.7 deg, 51.6 dB | slow, 125 C, 1.2 V | extracted | 88.7 deg, 51.5 dB | met |
@@ -131,7 +131,9 @@ every corner (run on 0106825, divider from its schematic), and its trim-yield sw
 doc/yield.md) gives 100.00% within ±1.5% in both ranges.
 
 The divider's extraction makes every whole-regulator transient about twice as long, so CI now
-misses its 30-minute aim. The clean-clone CI run on f79e0d2 took 2991 s on 8 cores:
+misses its 30-minute aim. The clean-clone CI run on 3768f30, the last code commit, ended with exit 0
+in 3067 s, with blocks and ldo_core at SIGNOFF PASS and mast_quiet at SIGNOFF OPEN (spec 50 of 57,
+faults 4 of 5, every failing item on signoff/pending). The run on f79e0d2 took 2991 s on 8 cores:
 signoff/blocks.toml 29 s and signoff/ldo_core.toml 347 s on one core, beside
 signoff/mast_quiet.toml, 2941 s on the other seven. The earlier run on 0106825, with the divider's
 schematic, took 1432 s. Merging parallel devices does not help here, because the divider has none

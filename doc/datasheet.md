@@ -211,9 +211,10 @@ through the pass device's capacitance.
 The limit spreads with mismatch, mostly through the limiter's summing mirrors, which run in weak
 inversion. Eight fixed-seed samples of the short at slow gave 56.8 to 73.9 mA steady (sigma 6.3 mA,
 61.2 mA without mismatch), and at fast 55.9 to 63.9 mA (sigma 2.9 mA), from
-`signoff sim signoff/mast_quiet.toml short --corner slow,fast --samples 8` on 0106825. Five of the
-eight slow samples exceed the 66 mA of the short rows, so the row short_steady_mismatch is open.
-Size the supply and the board's fuse for up to 74 mA steady at slow.
+`signoff sim signoff/mast_quiet.toml short --corner slow,fast --samples 8` on 0106825. With the
+divider simulated from its extraction, the row short_steady_mismatch gave 46.8 to 74.3 mA over the
+same eight seeds at slow (CI on 3768f30), one of them above its 66 mA, so the row is open. Size
+the supply and the board's fuse for up to 75 mA steady at slow.
 
 ### Whole circuit
 
