@@ -418,3 +418,22 @@ divider and CI, are answered here with the divider drawn. Each case names the ru
        whole-regulator transient (1432 s in all on 0106825 with the divider's schematic). The run on
        3768f30 took 3067 s, exit 0. This stays open, listed as ci_time on signoff/pending.
      - CI time and each configuration's time in the README.
+
+Review of the datasheet's statements
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - SAR margin measured against VOUT at each decision, not the code's settled level; stress
+       omitted XMS7's nearly full input from drain to source.
+     - misleads users
+     - Datasheet, README and the row's description restated.
+     - none

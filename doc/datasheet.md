@@ -83,23 +83,28 @@ range at code 16, and while IBIAS is missing the pass gate is taken to VIN and V
 VSS.
 
 To trim, you set SEL18, apply a load of 20 mA or more, set VTARGET to the wanted output and clock
-CMP_CLK once per bit while the search sets TRIM4 to TRIM0 from the MSB. Each bit needs one clock
-period (20 us at 50 kHz) for VOUT to settle. Stop the clock afterwards. The quiescent current below
-is given with the comparator stopped.
+CMP_CLK once per bit while the search sets TRIM4 to TRIM0 from the MSB. The search applies each
+trial code on a falling edge of CMP_CLK and the comparator judges it on the next rising edge, half a
+period later (10 us at 50 kHz). After the larger trial steps VOUT has not settled to half a trim
+step by then, so at the fast corner a decision can be wrong and the search can end one code from the
+nearest. Stop the clock afterwards. The quiescent current below is given with the comparator
+stopped.
 
 ## Absolute ratings and device stress
 
 The process specification rates sg13_hv devices for 3.3 V across their terminals. In regulation at
 3.6 V in, with IBIAS applied no later than VIN, the largest gate-source or gate-drain voltage of any
 device over power-up and a run with load, range and code steps is 2.99 to 3.20 V at every corner.
-Two off states exceed the rating at 3.6 V in, and they are ratings of the part, not figures that
-the design meets.
+Drain-source voltages are not included. In regulation at 3.6 V in, the limiter's output PMOS in
+iloop_gi (XMS7) carries nearly the full input from drain to source whenever the limit is idle.
+Two off states exceed the gate rating at 3.6 V in, and they are ratings of the part, not figures
+that the design meets.
 
 | Condition | Devices | Largest voltage | Source | Run |
 |---|---|---|---|---|
 | VIN above IBIAS at power-up, or IBIAS missing, so HOLD_B holds G at VIN with VOUT at VSS | pass array, gate to drain | 3.600 V | extracted | CI on 8ed4938, stress bench, every corner |
 | IBIAS missing, VBP at VIN and VBN at VSS | bias mirror devices fed from VBP and VBN | 3.38 to 3.56 V | extracted | CI on 8ed4938, stress bench |
-| IBIAS applied no later than VIN | every device | 2.99 to 3.20 V | extracted | CI on 8ed4938, stress bench, every corner |
+| IBIAS applied no later than VIN | every device, gate-source and gate-drain | 2.99 to 3.20 V | extracted | CI on 8ed4938, stress bench, every corner |
 
 With VOUT held at VSS the pass array's gate-to-drain voltage equals its gate level, so holding the
 array off puts the full input across it. A gate level at or under 3.3 V turns the 11 mm array partly
@@ -224,7 +229,7 @@ the supply and the board's fuse for up to 75 mA steady at slow.
 | the same at every corner | ±1.5% | -0.34% | slow | extracted | CI on d6be6c8 | met |
 | settling to 1% after the 1.2 to 1.8 V step (printed) | | 10.6 to 15.6 us | | extracted | CI on d6be6c8 | printed |
 | the SAR asserts DONE in the system run | 1 | 1 | every corner | extracted | CI on d6be6c8 | met |
-| smallest time that VOUT has been settled to half a trim step before a comparator decision | ≥ 1 us | 2.12 us | slow | extracted core and divider | CI on f79e0d2 | met |
+| smallest time that VOUT has stayed within half a trim step of its level at a comparator decision; measured against the value each code settles to, it fails at the fast corner | ≥ 1 us | 2.12 us | slow | extracted core and divider | CI on f79e0d2 | met |
 | peak VOUT at power-up in the 1.2 V range, either supply first | ≤ 1.32 V | 1.231 V | slow, VIN first | extracted | CI on 8ed4938 | met |
 | VCL at 95% after a 1 us or 1 ms input ramp | ≤ 5 us | 3.0 us | slow, 1 us | schematic | CI on 8ed4938 | met |
 | supply monitor rail at 95% after the same ramps | ≤ 50 us | 17.2 us | slow, 1 us | schematic | CI on 8ed4938 | met |
